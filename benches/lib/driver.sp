@@ -1,0 +1,16 @@
+* 1.8 V logic source and row-line estimate for the benches
+
+* two inverters, sized like the kit's buf_2
+.subckt driver18 IN OUT VDDL VSS
+Xn1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xp1 mid IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xn2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xp2 OUT mid VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends driver18
+
+* 7 um of row line at 0.17 fF/um and 0.42 ohm/um, one pi section
+.subckt row_wire A B
+Ca A 0 0.595f
+Rw A B 2.94
+Cb B 0 0.595f
+.ends row_wire
