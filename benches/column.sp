@@ -1,0 +1,278 @@
+altseg column read: dark row 30, bright row 31 (segment 0), dark row 32 (segment 1)
+
+.include $ROOT/cells/segment.spice
+.include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/bus_wire.sp
+.include $ROOT/benches/lib/segment_off.sp
+.include $ROOT/benches/lib/driver.sp
+.include $ROOT/benches/lib/ibias.sp
+
+* row starts; every edge at or after tstretch moves by stretch (reference runs)
+.param t30=24.4u t31=25.4u t32=26.4u
+.param tstretch=1 stretch=0
+.func at(t) {t + stretch*(t >= tstretch)}
+.param ne31=12000
+
+* supplies ramp so that the level shifters settle; rows start after more than ten
+* time constants of the sink's mirror-gate filter
+Vsup vsup 0 pwl(0 0 100n {vdd})
+Vddl vddl 0 pwl(0 0 100n {vdd_logic})
+
+* 1.8 V row and column phases, 1 ns edges
+Vrst30 in_rst30 0 pwl(0 0 100n {vdd_logic} {at(t30+60n)} {vdd_logic} {at(t30+61n)} 0 {at(t30+1000n)} 0 {at(t30+1001n)} {vdd_logic})
+Vrst31 in_rst31 0 pwl(0 0 100n {vdd_logic} {at(t31+60n)} {vdd_logic} {at(t31+61n)} 0 {at(t31+1000n)} 0 {at(t31+1001n)} {vdd_logic})
+Vrst32 in_rst32 0 pwl(0 0 100n {vdd_logic} {at(t32+60n)} {vdd_logic} {at(t32+61n)} 0 {at(t32+1000n)} 0 {at(t32+1001n)} {vdd_logic})
+Vtx30 in_tx30 0 pwl(0 0 {t30-250n} 0 {t30-249n} {vdd_logic} {t30-170n} {vdd_logic} {t30-169n} 0 {at(t30+400n)} 0 {at(t30+401n)} {vdd_logic} {at(t30+480n)} {vdd_logic} {at(t30+481n)} 0)
+Vtx31 in_tx31 0 pwl(0 0 {t30-250n} 0 {t30-249n} {vdd_logic} {t30-170n} {vdd_logic} {t30-169n} 0 {at(t31+400n)} 0 {at(t31+401n)} {vdd_logic} {at(t31+480n)} {vdd_logic} {at(t31+481n)} 0)
+Vtx32 in_tx32 0 pwl(0 0 {t30-250n} 0 {t30-249n} {vdd_logic} {t30-170n} {vdd_logic} {t30-169n} 0 {at(t32+400n)} 0 {at(t32+401n)} {vdd_logic} {at(t32+480n)} {vdd_logic} {at(t32+481n)} 0)
+Vsel30 in_sel30 0 pwl(0 0 {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t30+1000n)} {vdd_logic} {at(t30+1001n)} 0)
+Vsel31 in_sel31 0 pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
+Vsel32 in_sel32 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
+Vseg0 in_seg0 0 pwl(0 0 {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t32)} {vdd_logic} {at(t32+1n)} 0)
+Vseg1 in_seg1 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
+Vshr in_shr 0 pwl(0 0
++ {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t30+400n)} {vdd_logic} {at(t30+401n)} 0
++ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+400n)} {vdd_logic} {at(t31+401n)} 0
++ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+400n)} {vdd_logic} {at(t32+401n)} 0)
+Vshs in_shs 0 pwl(0 0
++ {at(t30+410n)} 0 {at(t30+411n)} {vdd_logic} {at(t30+880n)} {vdd_logic} {at(t30+881n)} 0
++ {at(t31+410n)} 0 {at(t31+411n)} {vdd_logic} {at(t31+880n)} {vdd_logic} {at(t31+881n)} 0
++ {at(t32+410n)} 0 {at(t32+411n)} {vdd_logic} {at(t32+880n)} {vdd_logic} {at(t32+881n)} 0)
+Ven in_en 0 pwl(0 0
++ {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t30+890n)} {vdd_logic} {at(t30+891n)} 0
++ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+890n)} {vdd_logic} {at(t31+891n)} 0
++ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+890n)} {vdd_logic} {at(t32+891n)} 0)
+
+* 1.8 V drivers
+Xd_rst30 in_rst30 l_rst30 vddl 0 driver18
+Xd_rst31 in_rst31 l_rst31 vddl 0 driver18
+Xd_rst32 in_rst32 l_rst32 vddl 0 driver18
+Xd_tx30 in_tx30 l_tx30 vddl 0 driver18
+Xd_tx31 in_tx31 l_tx31 vddl 0 driver18
+Xd_tx32 in_tx32 l_tx32 vddl 0 driver18
+Xd_sel30 in_sel30 l_sel30 vddl 0 driver18
+Xd_sel31 in_sel31 l_sel31 vddl 0 driver18
+Xd_sel32 in_sel32 l_sel32 vddl 0 driver18
+Xd_seg0 in_seg0 l_seg0 vddl 0 driver18
+Xd_seg1 in_seg1 l_seg1 vddl 0 driver18
+Xd_shr in_shr l_shr vddl 0 driver18
+Xd_shs in_shs l_shs vddl 0 driver18
+Xd_en in_en l_en vddl 0 driver18
+
+* level shifters, row lines through their share of row wire
+Xl_rst30 l_rst30 w_rst30 nc_rst30 vddl vsup 0 level_shifter
+Xl_rst31 l_rst31 w_rst31 nc_rst31 vddl vsup 0 level_shifter
+Xl_rst32 l_rst32 w_rst32 nc_rst32 vddl vsup 0 level_shifter
+Xl_tx30 l_tx30 w_tx30 nc_tx30 vddl vsup 0 level_shifter wpo=0.42 lpo=10
+Xl_tx31 l_tx31 w_tx31 nc_tx31 vddl vsup 0 level_shifter wpo=0.42 lpo=10
+Xl_tx32 l_tx32 w_tx32 nc_tx32 vddl vsup 0 level_shifter wpo=0.42 lpo=10
+Xl_sel30 l_sel30 w_sel30 nc_sel30 vddl vsup 0 level_shifter
+Xl_sel31 l_sel31 w_sel31 nc_sel31 vddl vsup 0 level_shifter
+Xl_sel32 l_sel32 w_sel32 nc_sel32 vddl vsup 0 level_shifter
+Xl_seg0 l_seg0 w_seg0 nc_seg0 vddl vsup 0 level_shifter
+Xl_seg1 l_seg1 w_seg1 nc_seg1 vddl vsup 0 level_shifter
+Xl_shr l_shr shr shrb vddl vsup 0 level_shifter
+Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
+Xl_en l_en en enb vddl vsup 0 level_shifter
+Xw_rst30 w_rst30 rst30 row_wire
+Xw_rst31 w_rst31 rst31 row_wire
+Xw_rst32 w_rst32 rst32 row_wire
+Xw_tx30 w_tx30 tx30 row_wire
+Xw_tx31 w_tx31 tx31 row_wire
+Xw_tx32 w_tx32 tx32 row_wire
+Xw_sel30 w_sel30 sel30 row_wire
+Xw_sel31 w_sel31 sel31 row_wire
+Xw_sel32 w_sel32 sel32 row_wire
+Xw_seg0 w_seg0 seg0 row_wire
+Xw_seg1 w_seg1 seg1 row_wire
+
+* photodiodes: row 31 integrates during row 30, idle pixels sit empty
+Xpd30 pd30 0 ppd ne=0
+Xpd31 pd31 0 ppd ne={ne31} tstart={t30+100n} tlen=100n
+Xpd32 pd32 0 ppd ne=0
+Xpdidle pdidle 0 ppd ne=0
+
+* segment 0 at the far end, segment 1 next to it
+Xseg0
++ pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ pdidle pdidle pdidle pdidle pdidle pdidle pd30 pd31
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 tx30 tx31
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ vsup vsup vsup vsup vsup vsup rst30 rst31
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 sel30 sel31
++ seg0 g0 vsup 0 segment
+Xseg1
++ pd32 pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
++ tx32 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ rst32 vsup vsup vsup vsup vsup vsup vsup
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ vsup vsup vsup vsup vsup vsup vsup vsup
++ sel32 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ seg1 g1 vsup 0 segment
+
+* segments 2 to 31 as their off switches
+Xoff2 g2 0 segment_off
+Xoff3 g3 0 segment_off
+Xoff4 g4 0 segment_off
+Xoff5 g5 0 segment_off
+Xoff6 g6 0 segment_off
+Xoff7 g7 0 segment_off
+Xoff8 g8 0 segment_off
+Xoff9 g9 0 segment_off
+Xoff10 g10 0 segment_off
+Xoff11 g11 0 segment_off
+Xoff12 g12 0 segment_off
+Xoff13 g13 0 segment_off
+Xoff14 g14 0 segment_off
+Xoff15 g15 0 segment_off
+Xoff16 g16 0 segment_off
+Xoff17 g17 0 segment_off
+Xoff18 g18 0 segment_off
+Xoff19 g19 0 segment_off
+Xoff20 g20 0 segment_off
+Xoff21 g21 0 segment_off
+Xoff22 g22 0 segment_off
+Xoff23 g23 0 segment_off
+Xoff24 g24 0 segment_off
+Xoff25 g25 0 segment_off
+Xoff26 g26 0 segment_off
+Xoff27 g27 0 segment_off
+Xoff28 g28 0 segment_off
+Xoff29 g29 0 segment_off
+Xoff30 g30 0 segment_off
+Xoff31 g31 0 segment_off
+
+* global bus, segment 0 at the far end
+Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
+
+* sink and CDS at the near end, ADC input as the CDS load
+Xbias ibias vsup 0 ibias
+Xsink near ibias en enb vsup 0 sink
+Xcds near shr shrb shs shsb outr outs 0 cds
+Xadcr outr 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xadcs outs 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
+.save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32) v(xseg0.xpix31.fd) v(xseg1.xpix0.fd)
++ i(vsup) i(vddl) v(vsup) v(vddl)
+
+.control
+set num_threads=1
+
+* nominal read at 12,000 e-
+tran 0.5n 27.420u 0 10n
+let cds = v(outr) - v(outs)
+meas tran cds30 find cds at=25.350u
+meas tran cds31 find cds at=26.350u
+meas tran cds32 find cds at=27.350u
+let p_sup = v(vsup)*i(vsup)
+let p_log = v(vddl)*i(vddl)
+meas tran vdd_w avg p_sup from=25.400u to=27.400u
+meas tran vddl_w avg p_log from=25.400u to=27.400u
+meas tran bus_far find v(g0) at=25.790u
+meas tran bus_near find v(near) at=25.790u
+meas tran fd_reset find v(xseg0.xpix31.fd) at=25.790u
+meas tran supply find v(vsup) at=25u
+let half = supply/2
+let tenth = supply/10
+let ninety = 0.9*supply
+meas tran shr_open31 when v(shr)=$&half fall=1 td=25.700u
+meas tran tx_start31 when v(tx31)=$&tenth rise=1 td=25.700u
+meas tran shs_open31 when v(shs)=$&half fall=1 td=26.200u
+meas tran en_start31 when v(en)=$&ninety fall=1 td=26.200u
+meas tran shr_open32 when v(shr)=$&half fall=1 td=26.700u
+meas tran tx_start32 when v(tx32)=$&tenth rise=1 td=26.700u
+meas tran shs_open32 when v(shs)=$&half fall=1 td=27.200u
+meas tran en_start32 when v(en)=$&ninety fall=1 td=27.200u
+let signal_mv = 1000*(cds31 - cds32)
+let dark_mv = 1000*cds32
+let power_uw = -1e6*(vdd_w + vddl_w)
+let margin_tx31 = tx_start31 - shr_open31
+let margin_tx32 = tx_start32 - shr_open32
+let margin_tx_ns = 0.5e9*(margin_tx31 + margin_tx32 - abs(margin_tx31 - margin_tx32))
+let margin_en31 = en_start31 - shs_open31
+let margin_en32 = en_start32 - shs_open32
+let margin_en_ns = 0.5e9*(margin_en31 + margin_en32 - abs(margin_en31 - margin_en32))
+echo "signal_mv = $&signal_mv"
+echo "dark_mv = $&dark_mv"
+echo "power_uw = $&power_uw"
+echo "bus_reset_far_v = $&bus_far"
+echo "bus_reset_near_v = $&bus_near"
+echo "fd_reset_v = $&fd_reset"
+echo "margin_tx_ns = $&margin_tx_ns"
+echo "margin_en_ns = $&margin_en_ns"
+
+* settling read: the bright charge scaled to give at least 600 mV (680 mV aimed) at the CDS output
+let ne_settle = 100*ceil(120*680/signal_mv)
+echo "settle_charge_e = $&ne_settle"
+alterparam ne31=$&ne_settle
+reset
+tran 0.5n 27.420u 0 10n
+let cds = v(outr) - v(outs)
+meas tran cds31 find cds at=26.350u
+meas tran cds32 find cds at=27.350u
+let settle_step_mv = 1000*(cds31 - cds32)
+echo "settle_step_mv = $&settle_step_mv"
+meas tran nominal_r31 find v(outr) at=25.820u
+meas tran nominal_s31 find v(outs) at=26.300u
+meas tran nominal_r32 find v(outr) at=26.820u
+meas tran nominal_s32 find v(outs) at=27.300u
+set nominal_r31 = "$&nominal_r31"
+set nominal_s31 = "$&nominal_s31"
+set nominal_r32 = "$&nominal_r32"
+set nominal_s32 = "$&nominal_s32"
+
+* references: the same read with one sample edge, and the edge sharing its instant, 1 us later
+alterparam stretch=1u
+alterparam tstretch=25.799u
+reset
+tran 0.5n 26.840u 0 10n
+meas tran reference find v(outr) at=26.820u
+set reference_r31 = "$&reference"
+alterparam tstretch=26.279u
+reset
+tran 0.5n 27.320u 0 10n
+meas tran reference find v(outs) at=27.300u
+set reference_s31 = "$&reference"
+alterparam tstretch=26.799u
+reset
+tran 0.5n 27.840u 0 10n
+meas tran reference find v(outr) at=27.820u
+set reference_r32 = "$&reference"
+alterparam tstretch=27.279u
+reset
+tran 0.5n 28.320u 0 10n
+meas tran reference find v(outs) at=28.300u
+set reference_s32 = "$&reference"
+
+let error_r31 = 1000*abs($nominal_r31 - $reference_r31)
+let error_r32 = 1000*abs($nominal_r32 - $reference_r32)
+let error_s31 = 1000*abs($nominal_s31 - $reference_s31)
+let error_s32 = 1000*abs($nominal_s32 - $reference_s32)
+print error_r31 error_r32 error_s31 error_s32
+let reset_settle_mv = 0.5*(error_r31 + error_r32 + abs(error_r31 - error_r32))
+let signal_settle_mv = 0.5*(error_s31 + error_s32 + abs(error_s31 - error_s32))
+echo "reset_settle_mv = $&reset_settle_mv"
+echo "signal_settle_mv = $&signal_settle_mv"
+.endc
+.end

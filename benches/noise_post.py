@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""CDS read noise from .noise spectra plus kT/C, with on switches taken as 4kT/R_on."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+ELEMENTARY = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+
+
+class NoiseError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Read an ASCII ngspice raw file of one real plot: names and columns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NoiseError(f"{path} is not an ASCII raw file") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise NoiseError(f"{path}: unparsed variable line: {line}")
+        names.append(fields[1])
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError as error:
+            raise NoiseError(f"{path}: unparsed value line: {line}") from error
+    if len(numbers) != count * points:
+        raise NoiseError(f"{path} holds {len(numbers)} values, expected {count} x {points}")
+    columns = {name: numbers[index::count] for index, name in enumerate(names)}
+    if names[0] != "frequency":
+        raise NoiseError(f"{path} is not a noise plot (first variable {names[0]})")
+    return columns
+
+
+def read_values(path):
+    """Lines 'name value' written by the deck."""
+    values = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error.strerror}") from error
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise NoiseError(f"{path}: unparsed line: {line}")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError as error:
+            raise NoiseError(f"{path}: unparsed line: {line}") from error
+    return values
+
+
+def device_totals(columns):
+    """Per-device output spectra: every onoise vector that is not one generator of another device."""
+    names = [name for name in columns if name.startswith("onoise") and name not in ELEMENTARY]
+    totals = []
+    for name in names:
+        generator = any(name != other and name.startswith(other) and name[len(other)] in "._"
+                        and "." not in name[len(other) + 1:] for other in names)
+        if not generator:
+            totals.append(name)
+    return totals
+
+
+def cds_weight(frequency, interval):
+    return 4 * math.sin(math.pi * frequency * interval) ** 2
+
+
+def integrate(frequencies, density_squared, interval):
+    """Integral of S(f) 4 sin^2(pi f T) df by trapezoids."""
+    total = 0.0
+    weighted = [value * cds_weight(frequency, interval) for frequency, value in zip(frequencies, density_squared)]
+    for index in range(len(frequencies) - 1):
+        total += 0.5 * (weighted[index] + weighted[index + 1]) * (frequencies[index + 1] - frequencies[index])
+    return total
+
+
+def read_noise(columns, values, groups, replaced, probes, interval, temperature):
+    """Mean-square CDS noise of each part. Returns a dict of V^2."""
+    frequencies = columns["frequency"]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise NoiseError("the frequencies do not rise")
+    parts = {name: 0.0 for name, _ in groups}
+    parts.update({"switch": 0.0, "other": 0.0, "bench": 0.0})
+    seen_replaced = set()
+    seen_probes = set()
+    for name in device_totals(columns):
+        device = name[len("onoise"):].lstrip("._").lower()
+        spectrum = columns[name]
+        if any(key in device for key in replaced):
+            seen_replaced.update(key for key in replaced if key in device)
+            continue
+        probe = next((key for key in probes if key in device), None)
+        if any(math.isnan(value) for value in spectrum):
+            raise NoiseError(f"{name} holds nan, and it is not an on switch that is replaced")
+        squared = [value * value for value in spectrum]
+        if probe:
+            seen_probes.add(probe)
+            resistance_probe, on_key = probes[probe]
+            if on_key not in values or values[on_key] <= 0:
+                raise NoiseError(f"no positive on-resistance {on_key} for probe {probe}")
+            scale = resistance_probe / values[on_key]
+            parts["switch"] += scale * integrate(frequencies, squared, interval)
+            continue
+        part = next((group for group, pattern in groups if pattern in device), "other")
+        if "rhold" in device or "xpd" in device.split("."):
+            part = "bench"
+        parts[part] += integrate(frequencies, squared, interval)
+    missing = [key for key in replaced if key not in seen_replaced]
+    missing += [key for key in probes if key not in seen_probes]
+    if missing:
+        raise NoiseError(f"no noise vector for {', '.join(missing)}")
+    if "c_hold" not in values or values["c_hold"] <= 0:
+        raise NoiseError("no positive hold capacitance c_hold")
+    parts["ktc"] = 2 * BOLTZMANN * (temperature + 273.15) / values["c_hold"]
+    return parts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spectra", default="noise_spectra.raw")
+    parser.add_argument("--values", default="noise_values.txt")
+    parser.add_argument("--interval", type=float, default=480e-9, help="time between the two samples (s)")
+    parser.add_argument("--group", action="append", default=[], help="NAME=PATTERN of device paths")
+    parser.add_argument("--replaced", action="append", default=[], help="on switch whose own noise is dropped")
+    parser.add_argument("--probe", action="append", default=[],
+                        help="PATTERN=OHMS=KEY: probe resistor across an on switch, scaled to 4kT/R_on from KEY")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise NoiseError("SIGNOFF_TEMP is not set; run through signoff")
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        groups = []
+        for item in arguments.group:
+            name, _, pattern = item.partition("=")
+            if not name or not pattern:
+                raise NoiseError(f"--group {item} is not NAME=PATTERN")
+            groups.append((name, pattern.lower()))
+        probes = {}
+        for item in arguments.probe:
+            fields = item.split("=")
+            if len(fields) != 3:
+                raise NoiseError(f"--probe {item} is not PATTERN=OHMS=KEY")
+            probes[fields[0].lower()] = (float(fields[1]), fields[2])
+        columns = read_raw(folder / arguments.spectra)
+        values = read_values(folder / arguments.values)
+        parts = read_noise(columns, values, groups, [key.lower() for key in arguments.replaced],
+                           probes, arguments.interval, temperature)
+        gain = values.get("gain_uv_per_e")
+        if gain is None or gain <= 0:
+            raise NoiseError("no positive conversion gain gain_uv_per_e")
+    except NoiseError as error:
+        print(f"noise_post: {error}", file=sys.stderr)
+        return 1
+
+    total = sum(value for name, value in parts.items() if name != "bench")
+    print("# read noise is an estimate from .noise plus kT/C, not a periodic noise analysis;")
+    print("# on switches are taken as 4kT/R_on at their operating point, the hold switches as kT/C")
+    for name, value in parts.items():
+        print(f"noise_{name}_uv = {math.sqrt(value) * 1e6:.2f}")
+    read_uv = math.sqrt(total) * 1e6
+    print(f"read_uv = {read_uv:.2f}")
+    print(f"read_e = {read_uv / gain:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
