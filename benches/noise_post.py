@@ -96,8 +96,8 @@ def integrate(frequencies, density_squared, interval):
     return total
 
 
-def read_noise(columns, values, groups, replaced, probes, interval, temperature):
-    """Mean-square CDS noise of each part. Returns a dict of V^2."""
+def read_noise(columns, values, groups, replaced, probes, interval, temperature, dropped=()):
+    """Mean-square CDS noise of each part, in V^2, and the names of the dropped devices."""
     frequencies = columns["frequency"]
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
         raise NoiseError("the frequencies do not rise")
@@ -105,9 +105,13 @@ def read_noise(columns, values, groups, replaced, probes, interval, temperature)
     parts.update({"switch": 0.0, "other": 0.0, "bench": 0.0})
     seen_replaced = set()
     seen_probes = set()
+    skipped = []
     for name in device_totals(columns):
         device = name[len("onoise"):].lstrip("._").lower()
         spectrum = columns[name]
+        if any(key in device for key in dropped):
+            skipped.append(device)
+            continue
         if any(key in device for key in replaced):
             seen_replaced.update(key for key in replaced if key in device)
             continue
@@ -134,7 +138,7 @@ def read_noise(columns, values, groups, replaced, probes, interval, temperature)
     if "c_hold" not in values or values["c_hold"] <= 0:
         raise NoiseError("no positive hold capacitance c_hold")
     parts["ktc"] = 2 * BOLTZMANN * (temperature + 273.15) / values["c_hold"]
-    return parts
+    return parts, skipped
 
 
 def main(argv=None):
@@ -144,6 +148,8 @@ def main(argv=None):
     parser.add_argument("--interval", type=float, default=480e-9, help="time between the two samples (s)")
     parser.add_argument("--group", action="append", default=[], help="NAME=PATTERN of device paths")
     parser.add_argument("--replaced", action="append", default=[], help="on switch whose own noise is dropped")
+    parser.add_argument("--dropped", action="append", default=[],
+                        help="devices left out, such as logic drivers whose rail-held gates reach the output only by coupling")
     parser.add_argument("--probe", action="append", default=[],
                         help="PATTERN=OHMS=KEY: probe resistor across an on switch, scaled to 4kT/R_on from KEY")
     arguments = parser.parse_args(argv)
@@ -167,8 +173,9 @@ def main(argv=None):
             probes[fields[0].lower()] = (float(fields[1]), fields[2])
         columns = read_raw(folder / arguments.spectra)
         values = read_values(folder / arguments.values)
-        parts = read_noise(columns, values, groups, [key.lower() for key in arguments.replaced],
-                           probes, arguments.interval, temperature)
+        parts, skipped = read_noise(columns, values, groups, [key.lower() for key in arguments.replaced],
+                                    probes, arguments.interval, temperature,
+                                    [key.lower() for key in arguments.dropped])
         gain = values.get("gain_uv_per_e")
         if gain is None or gain <= 0:
             raise NoiseError("no positive conversion gain gain_uv_per_e")
@@ -179,6 +186,8 @@ def main(argv=None):
     total = sum(value for name, value in parts.items() if name != "bench")
     print("# read noise is an estimate from .noise plus kT/C, not a periodic noise analysis;")
     print("# on switches are taken as 4kT/R_on at their operating point, the hold switches as kT/C")
+    if skipped:
+        print(f"# left out: {len(skipped)} devices matching {', '.join(arguments.dropped)}")
     for name, value in parts.items():
         print(f"noise_{name}_uv = {math.sqrt(value) * 1e6:.2f}")
     read_uv = math.sqrt(total) * 1e6
