@@ -8,7 +8,7 @@ altseg read noise at the signal phase: an estimate from .noise plus kT/C
 .include $ROOT/benches/lib/ibias.sp
 .include $ROOT/benches/lib/one_segment.sp
 
-.param t0=24.4u ne=0 fd_hold=2.6
+.param t0=24.4u ne=0 fd_hold=2.6 rhold=1e15
 
 * dc values are the signal phase, for .op and .noise
 Vsup vsup 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -26,9 +26,11 @@ Xpd pd 0 ppd ne={ne} tstart={t0-150n} tlen=100n
 Xcol in_rst in_tx in_sel in_seg in_shr in_shs in_en pd outr outs near vsup vddl one_segment
 
 * FD held at its signal-phase level for the operating point
-* 10 Gohm on C_FD puts the corner near 6 kHz, where the CDS weighting is 4e-4. It must beat
-* gmin on FD's two junctions, which the operating point only finds at 1e-14.
-Rhold_fd xcol.xseg0.xpix31.fd hold_fd 10G
+* The operating point converges at every corner only with ngspice's own gmin of 1e-12 on
+* FD's two junctions, so the hold must be 1 Gohm to keep FD within a few mV. With C_FD that
+* puts the corner near 64 kHz, where the CDS weighting is 0.04. Its own noise is left out.
+* The transients run with the hold open (1e15 ohm) so that FD floats as in the pixel.
+Rhold_fd xcol.xseg0.xpix31.fd hold_fd {rhold}
 Vhold_fd hold_fd 0 {fd_hold}
 
 * probes across the on switches: their noise, scaled to 4kT/R_on, stands in for the switches
@@ -65,8 +67,9 @@ echo "gain_uv_per_e = $&gain"
 * operating point of the dark signal phase, FD held at its transient level
 alterparam ne=0
 alterparam fd_hold=$fd_level
+alterparam rhold=1e9
 reset
-option gmin=1e-14
+option gmin=1e-12
 op
 let fd_error = abs(v(xcol.xseg0.xpix31.fd) - $fd_level)
 let bus_error = abs(v(near) - $bus_level)

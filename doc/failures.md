@@ -42,3 +42,44 @@ from the stack node P, and every later run biased correctly at every corner.
 
 With the default trapezoidal integration the sink current rang by about 4 nA after the bus step,
 more than the leakage being read. The sink bench, like every other bench, integrates with gear.
+
+## Pinned-photodiode model lost 4,500 e- to TX overlap
+
+The first photodiode model had no capacitance above its pinning level, as a pinned photodiode
+should. The kit's TX device still couples its PD-side overlap (0.32 fF/um) into PD, so an empty
+PD rose with the TX gate, TX never turned on, and the charge came back when TX fell. A 12,000 e-
+pixel read as about 7,500 e-, and 1,000 e- read as nothing (pixel scratch deck, tt). A cancelling
+twin of TX inside the model was accurate at tt but ran away at ff_hot. The model now has a 2 fF
+floor capacitance, and every bench pulses TX with RST high before integration, as a rolling
+shutter does, so each read starts from the level the previous transfer left.
+
+## The floor capacitance fails at ff_hot
+
+With the floor capacitance, the level that a transfer leaves on PD follows TX's channel
+potential. At ff_hot that is near 2.8 V, so the integrated charge lands on the floor capacitance
+rather than in the well and only part of it is read: 12,000 e- gave 166 mV against 532 mV at tt
+(column bench, first whole signoff run). The fault is in the bench model, not in the column, and
+it is listed as open.
+
+## gmin drained the floating diffusion
+
+With ngspice's default gmin of 1e-12 S across each junction, FD lost about 5 pA through its two
+junctions and drooped 2.2 mV/us, which the 1 us reference runs read as 1.9 mV of settling error
+(column bench, tt). The benches now run their transients with gmin of 1e-15, and the droop fell
+to 0.06 mV/us.
+
+## Mirror-gate filter still charging when the rows began
+
+The column bench first started row 30 0.4 us after the supply ramp. The sink's mirror-gate filter
+(1.8 us) was still charging, so the sink current rose through every row and the bus drifted 4 to
+7 mV/us, read as 5 to 7 mV of settling error (column bench, tt). Rows now start 24 us after the
+ramp, more than ten filter time constants at every corner. ngspice's default maximum step equals
+the print step, so the idle time is run with a 10 ns maximum step to keep it cheap.
+
+## Noise operating point did not converge at ss_cold
+
+With gmin at 1e-14 the operating point of the noise deck converged at tt but not at ss_cold,
+where ngspice fell back and FD ended 2 V away from the transient. The operating-point check read
+1,999 mV and the noise figure fell to kT/C alone, so the check did its job. The operating point
+now runs at ngspice's own gmin, and FD is held through 1 Gohm (in the operating point only), which
+keeps it within 6 to 7 mV of the transient.
