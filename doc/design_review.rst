@@ -46,7 +46,11 @@ cases (R1 and R2), which were checked against the first transistor column.
        on FD at 400 ns could reach OUTR before SHR opened.
      - major
      - EN falls at 890 ns. The TX driver rises slowly and the SHR and SHS drivers fall fast.
-     - ``column`` prints ``margin_tx_ns`` and ``margin_en_ns``; the settle figures would show a race
+       The TX line first dips to about -0.5 V for a nanosecond before it rises, as the latch
+       node couples through the slow driver, and the 10% margin does not see that dip. The
+       reset reference run delays TX too, so its effect is inside ``reset_settle_mv``.
+     - ``column`` prints ``margin_tx_ns`` and ``margin_en_ns`` (1.5 to 2.4 ns and 9.8 ns at the
+       four lock corners); the settle figures would show a race
    * - DR5
      - ``.noise`` linearises about an operating point in which FD floats, so the follower can be
        cut off and the figure is little more than kT/C.
@@ -80,11 +84,13 @@ cases (R1 and R2), which were checked against the first transistor column.
      - major
      - Signal settling is judged in a second read whose bright charge is scaled from the first
        read to give at least 650 mV at the CDS output. ``signal_mv`` stays at 12,000 e-.
-     - ``column`` prints ``settle_step_mv``, held by a project row at 600 mV
+     - ``column`` prints ``settle_step_mv``, held by a project row at 600 mV (613 to 1,392 mV
+       at the four lock corners, with ``signal_settle_mv`` 0.06 to 0.58 mV)
    * - R2
      - The wake-up figure compared the current at 100 ns with the current at 850 ns, which still
        drifts with a slow mirror-gate filter, so a slower filter looked better.
      - major
      - The final current is read from a second run in which EN has been on for more than ten
        filter time constants.
-     - ``sink`` ``wake_pct`` at every corner
+     - ``sink`` ``wake_pct`` at every corner (0.11 to 0.57%, with EN held on for 30 us, more
+       than 13 filter time constants, in the final-current run)

@@ -101,7 +101,7 @@ def test_missing_hold_capacitance_fails():
 
 def test_garbled_raw_fails():
     with pytest.raises(noise_post.NoiseError, match="unparsed"):
-        noise_post.read_raw(CASES / "noise_garbled.raw")
+        noise_post.read_raw(CASES / "noise_garbled_raw.txt")
 
 
 def test_missing_raw_fails(tmp_path):

@@ -29,8 +29,8 @@ ngspice sweeps (`tools/tables.py`).
 
 ## Results
 
-All figures are from the schematic (no layout yet), from the CI run `signoff run
-signoff/altseg.toml` of 2026-12-22, whose table is `build/signoff/altseg/spec/values.csv`.
+All figures are from the schematic (no layout yet), from `signoff run signoff/altseg.toml` in the CI run of
+2026-12-22 on a clean clone (`bash .ci/run`), whose table is `build/signoff/altseg/spec/values.csv`.
 The limits are the specification's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -40,12 +40,17 @@ The limits are the specification's.
 | signal level error at its sample (mV) | at most 1 | 0.14 | 0.06 | 0.09 | 0.58 |
 | sink current error 100 ns after EN (%) | at most 2 | 0.35 | 0.11 | 0.15 | 0.57 |
 | linear CDS swing (mV) | at least 600 | | 1247 | | |
-| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 348 | 342 | 343 | 330 |
+| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 348 | 342 | 340 | 319 |
 | column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.68 | | | |
 | power per column, level shifters included (uW) | at most 70 | 46.4 | | | |
 | disabled sink current (nA) | at most 10 | | | | 0.31 |
 | input-referred noise (e- rms, stretch) | at most 20 | 9.7 | 8.5 | 11.4 | not valid, see below |
 | conventional over segmented settling time (stretch) | at least 1.5 | 1.70 | 1.77 | 1.73 | not valid, see below |
+
+At ss_cold the first operating point of the column, compare and noise transients (all supplies
+at 0 V before the ramp) converges only through ngspice's transient fallback, which signoff notes.
+The ramp then sets every node, and the noise deck's own operating point at the signal phase is
+checked against the transient (5.6 to 7.4 mV against the project's 10 mV row).
 
 The read at ff_hot is open: the bench model of the pinned photodiode leaves PD far above its
 pinning level there, so only part of the 12,000 e- is transferred (see `doc/failures.md`). The
