@@ -20,15 +20,6 @@ Cfloor PD VSS {cfloor}
 Rpin PD pin 1T
 Vpin pin VSS {vpin}
 
-* gmin cancellation
-* gmin across the TX junctions (1e-12 S each) would pull the empty PD to about 0.5 V against
-* 1 Tohm. A slow integrator holds PD at vpin in the operating point and moves by less than
-* 1e-15 V in a row, so it leaves the transient alone.
-Gservo VSS servo pin PD 1n
-Cservo servo VSS 1
-Rservo servo VSS 1e15
-Gcancel VSS PD servo VSS 1p
-
 * photocurrent, trapezoid with 1 ns ramps, area exactly ne electrons
 Iphoto PD VSS PWL({tstart} 0 {tstart+1n} {ne*1.602e-19/(tlen-1n)}
 + {tstart+tlen-1n} {ne*1.602e-19/(tlen-1n)} {tstart+tlen} 0)

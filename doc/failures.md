@@ -53,13 +53,16 @@ twin of TX inside the model was accurate at tt but ran away at ff_hot. The model
 floor capacitance, and every bench pulses TX with RST high before integration, as a rolling
 shutter does, so each read starts from the level the previous transfer left.
 
-## The floor capacitance fails at ff_hot
+## Photodiode servo lifted PD at ff_hot
 
-With the floor capacitance, the level that a transfer leaves on PD follows TX's channel
-potential. At ff_hot that is near 2.8 V, so the integrated charge lands on the floor capacitance
-rather than in the well and only part of it is read: 12,000 e- gave 166 mV against 532 mV at tt
-(column bench, first whole signoff run). The fault is in the bench model, not in the column, and
-it is listed as open.
+The photodiode model first carried a slow servo that cancelled gmin on PD in the operating
+point. The operating point of the column is solved with every supply at 0 V, where TX conducts
+from PD into FD, so the servo froze a current of about 9 pA into PD for the whole run. At ff_hot
+that lifted the empty PD to 2.8 V during the idle time, above TX's channel potential, and a
+12,000 e- read gave 166 mV against 532 mV at tt (first whole signoff run). With gmin at 1e-15 the
+1 Tohm pinning anchor holds PD alone, so the servo was removed, and ff_hot now reads 535 mV
+(column bench, ff_hot). A one-sided clamp at the pinning level, tried first, only raised the
+figure to 213 mV, because it did not touch the cause.
 
 ## gmin drained the floating diffusion
 
