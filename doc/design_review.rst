@@ -84,8 +84,8 @@ cases (R1 and R2), which were checked against the first transistor column.
      - major
      - Signal settling is judged in a second read whose bright charge is scaled from the first
        read to give at least 650 mV at the CDS output. ``signal_mv`` stays at 12,000 e-.
-     - ``column`` prints ``settle_step_mv``, held by a project row at 600 mV (613 to 1,392 mV
-       at the four lock corners, with ``signal_settle_mv`` 0.06 to 0.58 mV)
+     - ``column`` prints ``settle_step_mv``, held by a project row at 600 mV (611 to 621 mV at
+       the four lock corners, with ``signal_settle_mv`` 0.06 to 0.41 mV)
    * - R2
      - The wake-up figure compared the current at 100 ns with the current at 850 ns, which still
        drifts with a slow mirror-gate filter, so a slower filter looked better.

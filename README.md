@@ -35,32 +35,34 @@ The limits are the specification's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| bright minus dark read, 12,000 e- (mV) | at least 300 | 531.8 | 528.0 | 499.6 | 166.2, open |
-| reset level error at its sample (mV) | at most 1 | 0.18 | 0.05 | 0.07 | 0.51 |
-| signal level error at its sample (mV) | at most 1 | 0.14 | 0.06 | 0.09 | 0.58 |
+| bright minus dark read, 12,000 e- (mV) | at least 300 | 532.0 | 528.0 | 503.1 | 535.3 |
+| reset level error at its sample (mV) | at most 1 | 0.18 | 0.06 | 0.07 | 0.52 |
+| signal level error at its sample (mV) | at most 1 | 0.14 | 0.06 | 0.10 | 0.41 |
 | sink current error 100 ns after EN (%) | at most 2 | 0.35 | 0.11 | 0.15 | 0.57 |
 | linear CDS swing (mV) | at least 600 | | 1247 | | |
-| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 348 | 342 | 340 | 319 |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.68 | | | |
+| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 350 | 342 | 343 | 341 |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.82 | | | |
 | power per column, level shifters included (uW) | at most 70 | 46.4 | | | |
 | disabled sink current (nA) | at most 10 | | | | 0.31 |
-| input-referred noise (e- rms, stretch) | at most 20 | 9.7 | 8.5 | 11.4 | not valid, see below |
-| conventional over segmented settling time (stretch) | at least 1.5 | 1.70 | 1.77 | 1.73 | not valid, see below |
+| input-referred noise (e- rms, stretch) | at most 20 | 9.2 | 8.4 | 10.2 | 11.0 |
+| conventional over segmented settling time (stretch) | at least 1.5 | 1.70 | 1.77 | 1.73 | 1.08, missed |
 
 At ss_cold the first operating point of the column, compare and noise transients (all supplies
 at 0 V before the ramp) converges only through ngspice's transient fallback, which signoff notes.
 The ramp then sets every node, and the noise deck's own operating point at the signal phase is
-checked against the transient (5.6 to 7.4 mV against the project's 10 mV row).
+checked against the transient (5.6 to 7.3 mV against the project's 10 mV row).
 
-The read at ff_hot is open: the bench model of the pinned photodiode leaves PD far above its
-pinning level there, so only part of the 12,000 e- is transferred (see `doc/failures.md`). The
-two stretch figures at ff_hot rest on the same read. Everything that is not met or not built yet
-is listed in `signoff/pending`, which CI prints.
+The stretch comparison misses at ff_hot. There both columns settle slowly into the 1 mV band
+(409 ns segmented, 441 ns conventional, from TX falling, in the compare bench, which keeps SHS
+closed for 2 us), while the column bench's own reference runs put the signal error at its
+sample at 0.41 mV. The slow part at ff_hot has not been traced yet. Everything that is not met
+or not built yet is listed in `signoff/pending`, which CI prints.
 
 The column bench also prints the bus level after RST falls at the far segment (1.36 V at tt),
 the two sample-order margins (TX starts 1.5 to 2.4 ns after SHR opens, EN starts to fall 9.8 ns
-after SHS opens) and the step on which signal settling is judged (at least 613 mV). The waveform
-of rows 30 to 32 at tt is in `doc/column_rows.png`, made by `tools/plot_column.py`.
+after SHS opens) and the step on which signal settling is judged (611 to 621 mV). The waveform
+of rows 30 to 32 at tt is in `doc/column_rows.png`, made by `tools/plot_column.py` from the
+column deck of that CI run.
 
 ![column rows 30 to 32 at tt](doc/column_rows.png)
 
