@@ -2,6 +2,7 @@
 .subckt level_shifter IN OUT OUTB VDDL VDD VSS wpo=1 wno=0.84 lpo=0.5
 
 * input inverter, 1.8 V
+* minimum sizes: it drives only the gate of one latch pull-down
 Xni inb IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpi inb IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -4,7 +4,8 @@ Design review
 The plan of the column was reviewed before any circuit was drawn, by hand calculation from the
 kit's model cards. Each finding below was folded into the plan, and each serious or major one is
 covered by a bench or run named in the last column. A second reading of the plan found two more
-cases (R1 and R2), which were checked against the first transistor column.
+cases (R1 and R2), which were checked against the first transistor column. Figures in the last
+column are schematic, from ``signoff run signoff/altseg.toml`` in the CI run of 2026-12-22.
 
 .. list-table::
    :header-rows: 1

@@ -83,6 +83,7 @@ Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 
 Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
+* ADC input, 100 fF: 2 fF/um2 on (6.92+0.15)^2 um2
 Xadcr outr 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xadcs outs 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .ends one_segment

@@ -86,3 +86,16 @@ where ngspice fell back and FD ended 2 V away from the transient. The operating-
 1,999 mV and the noise figure fell to kT/C alone, so the check did its job. The operating point
 now runs at ngspice's own gmin, and FD is held through 1 Gohm (in the operating point only), which
 keeps it within 6 to 7 mV of the transient.
+
+## Behavioural photodiode capacitance diverged
+
+The photodiode's charge reservoir was first a B-source current written with ddt(), which
+diverged in ngspice 45 (pixel scratch deck, tt). It is now a charge-form behavioural capacitor
+(`C ... Q='...'`), which converges at every corner.
+
+## Supply node lost on a 132-port instance line
+
+With a top-level node named `vdd` and the parameter `vdd` also defined, an X line of about 130
+nodes (the segment's 132) turned that node into a separate node `{vdd}`, so every pixel was
+unpowered with no error message. A generic subcircuit showed the same at 130 ports and not at
+60 (pixel scratch decks). Every bench names its supply node `vsup`.
