@@ -3,8 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/altseg.toml
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables column bench test signoff plots clean
+.PHONY: all tables column bench test signoff plots layout layout-plots clean
 
 all: tables
 
@@ -22,11 +23,17 @@ bench: tables
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables
+signoff: tables layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
 plots:
 	$(PYTHON) tools/plot_column.py
+
+layout:
+	$(PYTHON) layout/segment.py --out build/gds/segment.gds
+
+layout-plots: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py
 
 clean:
 	rm -rf build

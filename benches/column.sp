@@ -8,40 +8,61 @@ altseg column read: dark row 30, bright row 31 (segment 0), dark row 32 (segment
 .include $ROOT/benches/lib/ibias.sp
 
 * row starts; every edge at or after tstretch moves by stretch (reference runs)
-.param t30=24.4u t31=25.4u t32=26.4u
+.param t30=24.4u t31=25.4u t32=26.4u tshutter=23.4u
 .param tstretch=1 stretch=0
 .func at(t) {t + stretch*(t >= tstretch)}
 .param ne31=12000
 
-* supplies ramp so that the level shifters settle; rows start after more than ten
-* time constants of the sink's mirror-gate filter
+* supplies ramp so that the level shifters settle
 Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
 * 1.8 V row and column phases, 1 ns edges
-Vrst30 in_rst30 0 pwl(0 0 100n {vdd_logic} {at(t30+60n)} {vdd_logic} {at(t30+61n)} 0 {at(t30+1000n)} 0 {at(t30+1001n)} {vdd_logic})
-Vrst31 in_rst31 0 pwl(0 0 100n {vdd_logic} {at(t31+60n)} {vdd_logic} {at(t31+61n)} 0 {at(t31+1000n)} 0 {at(t31+1001n)} {vdd_logic})
-Vrst32 in_rst32 0 pwl(0 0 100n {vdd_logic} {at(t32+60n)} {vdd_logic} {at(t32+61n)} 0 {at(t32+1000n)} 0 {at(t32+1001n)} {vdd_logic})
-Vtx30 in_tx30 0 pwl(0 0 {t30-250n} 0 {t30-249n} {vdd_logic} {t30-170n} {vdd_logic} {t30-169n} 0 {at(t30+400n)} 0 {at(t30+401n)} {vdd_logic} {at(t30+480n)} {vdd_logic} {at(t30+481n)} 0)
-Vtx31 in_tx31 0 pwl(0 0 {t30-250n} 0 {t30-249n} {vdd_logic} {t30-170n} {vdd_logic} {t30-169n} 0 {at(t31+400n)} 0 {at(t31+401n)} {vdd_logic} {at(t31+480n)} {vdd_logic} {at(t31+481n)} 0)
-Vtx32 in_tx32 0 pwl(0 0 {t30-250n} 0 {t30-249n} {vdd_logic} {t30-170n} {vdd_logic} {t30-169n} 0 {at(t32+400n)} 0 {at(t32+401n)} {vdd_logic} {at(t32+480n)} {vdd_logic} {at(t32+481n)} 0)
-Vsel30 in_sel30 0 pwl(0 0 {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t30+1000n)} {vdd_logic} {at(t30+1001n)} 0)
-Vsel31 in_sel31 0 pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
-Vsel32 in_sel32 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
-Vseg0 in_seg0 0 pwl(0 0 {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t32)} {vdd_logic} {at(t32+1n)} 0)
-Vseg1 in_seg1 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
-Vshr in_shr 0 pwl(0 0
-+ {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t30+400n)} {vdd_logic} {at(t30+401n)} 0
+* Rows 24 to 30 read pixel 30, so the sink's enable runs in every row and its mirror gate is at
+* its periodic level by the judged rows 31 and 32. Each shared phase is a pulse train for rows
+* 24 to 30 in series with the judged rows.
+Vrst30 in_rst30 0 pulse(0 {vdd_logic} 18.4u 1n 1n 59n 1u 7)
+Vtx30 in_tx30 0 pulse(0 {vdd_logic} 18.8u 1n 1n 79n 1u 7)
+Vsel30 in_sel30 0 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 7)
+Vseg0_rows in_seg0 seg0_warm pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
+Vseg0_warm seg0_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 7)
+Vshr_rows in_shr shr_warm pwl(0 0
 + {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+400n)} {vdd_logic} {at(t31+401n)} 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+400n)} {vdd_logic} {at(t32+401n)} 0)
-Vshs in_shs 0 pwl(0 0
-+ {at(t30+410n)} 0 {at(t30+411n)} {vdd_logic} {at(t30+880n)} {vdd_logic} {at(t30+881n)} 0
+Vshr_warm shr_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 399n 1u 7)
+Vshs_rows in_shs shs_warm pwl(0 0
 + {at(t31+410n)} 0 {at(t31+411n)} {vdd_logic} {at(t31+880n)} {vdd_logic} {at(t31+881n)} 0
 + {at(t32+410n)} 0 {at(t32+411n)} {vdd_logic} {at(t32+880n)} {vdd_logic} {at(t32+881n)} 0)
-Ven in_en 0 pwl(0 0
-+ {at(t30)} 0 {at(t30+1n)} {vdd_logic} {at(t30+890n)} {vdd_logic} {at(t30+891n)} 0
+Vshs_warm shs_warm 0 pulse(0 {vdd_logic} 18.81u 1n 1n 469n 1u 7)
+Ven_rows in_en en_warm pwl(0 0
 + {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+890n)} {vdd_logic} {at(t31+891n)} 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+890n)} {vdd_logic} {at(t32+891n)} 0)
+Ven_warm en_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 889n 1u 7)
+Vrd_rows in_rd rd_warm pwl(0 0
++ {at(t31+10n)} 0 {at(t31+11n)} {vdd_logic} {at(t31+30n)} {vdd_logic} {at(t31+31n)} 0
++ {at(t32+10n)} 0 {at(t32+11n)} {vdd_logic} {at(t32+30n)} {vdd_logic} {at(t32+31n)} 0)
+Vrd_warm rd_warm 0 pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 7)
+Vclamp_rows in_clamp clamp_warm pwl(0 0
++ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+70n)} {vdd_logic} {at(t31+71n)} 0
++ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+70n)} {vdd_logic} {at(t32+71n)} 0)
+Vclamp_warm clamp_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 69n 1u 7)
+
+* judged rows; their pixels are shuttered in row 29
+Vrst31 in_rst31 0 pwl(0 0 {tshutter} 0 {tshutter+1n} {vdd_logic} {tshutter+60n} {vdd_logic} {tshutter+61n} 0
++ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+60n)} {vdd_logic} {at(t31+61n)} 0)
+Vrst32 in_rst32 0 pwl(0 0 {tshutter} 0 {tshutter+1n} {vdd_logic} {tshutter+60n} {vdd_logic} {tshutter+61n} 0
++ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+60n)} {vdd_logic} {at(t32+61n)} 0)
+Vtx31 in_tx31 0 pwl(0 0 {tshutter+30n} 0 {tshutter+31n} {vdd_logic} {tshutter+50n} {vdd_logic} {tshutter+51n} 0
++ {at(t31+400n)} 0 {at(t31+401n)} {vdd_logic} {at(t31+480n)} {vdd_logic} {at(t31+481n)} 0)
+Vtx32 in_tx32 0 pwl(0 0 {tshutter+30n} 0 {tshutter+31n} {vdd_logic} {tshutter+50n} {vdd_logic} {tshutter+51n} 0
++ {at(t32+400n)} 0 {at(t32+401n)} {vdd_logic} {at(t32+480n)} {vdd_logic} {at(t32+481n)} 0)
+Vsel31 in_sel31 0 pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
+Vsel32 in_sel32 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
+Vseg1 in_seg1 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
+
+* unread rows: one reset after power-up, then FD floats as in the array
+Vrst_idle rst_idle_in 0 pwl(0 0 200n 0 201n {vdd} 260n {vdd} 261n 0)
+Rrst_idle rst_idle_in rst_idle 1k
 
 * 1.8 V drivers
 Xd_rst30 in_rst30 l_rst30 vddl 0 driver18
@@ -58,6 +79,8 @@ Xd_seg1 in_seg1 l_seg1 vddl 0 driver18
 Xd_shr in_shr l_shr vddl 0 driver18
 Xd_shs in_shs l_shs vddl 0 driver18
 Xd_en in_en l_en vddl 0 driver18
+Xd_rd in_rd l_rd vddl 0 driver18
+Xd_clamp in_clamp l_clamp vddl 0 driver18
 
 * level shifters, row lines through their share of row wire
 Xl_rst30 l_rst30 w_rst30 nc_rst30 vddl vsup 0 level_shifter
@@ -74,6 +97,8 @@ Xl_seg1 l_seg1 w_seg1 nc_seg1 vddl vsup 0 level_shifter
 Xl_shr l_shr shr shrb vddl vsup 0 level_shifter
 Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
 Xl_en l_en en enb vddl vsup 0 level_shifter
+Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter
+Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter
 Xw_rst30 w_rst30 rst30 row_wire
 Xw_rst31 w_rst31 rst31 row_wire
 Xw_rst32 w_rst32 rst32 row_wire
@@ -86,7 +111,7 @@ Xw_sel32 w_sel32 sel32 row_wire
 Xw_seg0 w_seg0 seg0 row_wire
 Xw_seg1 w_seg1 seg1 row_wire
 
-* photodiodes: row 31 integrates during row 30, idle pixels sit empty
+* photodiodes: row 31 integrates during row 30, after its shutter; idle pixels sit empty
 Xpd30 pd30 0 ppd ne=0
 Xpd31 pd31 0 ppd ne={ne31} tstart={t30+100n} tlen=100n
 Xpd32 pd32 0 ppd ne=0
@@ -102,15 +127,15 @@ Xseg0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 tx30 tx31
-+ vsup vsup vsup vsup vsup vsup vsup vsup
-+ vsup vsup vsup vsup vsup vsup vsup vsup
-+ vsup vsup vsup vsup vsup vsup vsup vsup
-+ vsup vsup vsup vsup vsup vsup rst30 rst31
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst30 rst31
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 sel30 sel31
-+ seg0 g0 vsup 0 segment
++ seg0 g0 p0 0 segment
 Xseg1
 + pd32 pdidle pdidle pdidle pdidle pdidle pdidle pdidle
 + pdidle pdidle pdidle pdidle pdidle pdidle pdidle pdidle
@@ -120,61 +145,65 @@ Xseg1
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
-+ rst32 vsup vsup vsup vsup vsup vsup vsup
-+ vsup vsup vsup vsup vsup vsup vsup vsup
-+ vsup vsup vsup vsup vsup vsup vsup vsup
-+ vsup vsup vsup vsup vsup vsup vsup vsup
++ rst32 rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
++ rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle rst_idle
 + sel32 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0
-+ seg1 g1 vsup 0 segment
++ seg1 g1 p1 0 segment
 
-* segments 2 to 31 as their off switches
-Xoff2 g2 0 segment_off
-Xoff3 g3 0 segment_off
-Xoff4 g4 0 segment_off
-Xoff5 g5 0 segment_off
-Xoff6 g6 0 segment_off
-Xoff7 g7 0 segment_off
-Xoff8 g8 0 segment_off
-Xoff9 g9 0 segment_off
-Xoff10 g10 0 segment_off
-Xoff11 g11 0 segment_off
-Xoff12 g12 0 segment_off
-Xoff13 g13 0 segment_off
-Xoff14 g14 0 segment_off
-Xoff15 g15 0 segment_off
-Xoff16 g16 0 segment_off
-Xoff17 g17 0 segment_off
-Xoff18 g18 0 segment_off
-Xoff19 g19 0 segment_off
-Xoff20 g20 0 segment_off
-Xoff21 g21 0 segment_off
-Xoff22 g22 0 segment_off
-Xoff23 g23 0 segment_off
-Xoff24 g24 0 segment_off
-Xoff25 g25 0 segment_off
-Xoff26 g26 0 segment_off
-Xoff27 g27 0 segment_off
-Xoff28 g28 0 segment_off
-Xoff29 g29 0 segment_off
-Xoff30 g30 0 segment_off
-Xoff31 g31 0 segment_off
+* segments 2 to 31 as their off switches and drains
+Xoff2 g2 p2 0 segment_off
+Xoff3 g3 p3 0 segment_off
+Xoff4 g4 p4 0 segment_off
+Xoff5 g5 p5 0 segment_off
+Xoff6 g6 p6 0 segment_off
+Xoff7 g7 p7 0 segment_off
+Xoff8 g8 p8 0 segment_off
+Xoff9 g9 p9 0 segment_off
+Xoff10 g10 p10 0 segment_off
+Xoff11 g11 p11 0 segment_off
+Xoff12 g12 p12 0 segment_off
+Xoff13 g13 p13 0 segment_off
+Xoff14 g14 p14 0 segment_off
+Xoff15 g15 p15 0 segment_off
+Xoff16 g16 p16 0 segment_off
+Xoff17 g17 p17 0 segment_off
+Xoff18 g18 p18 0 segment_off
+Xoff19 g19 p19 0 segment_off
+Xoff20 g20 p20 0 segment_off
+Xoff21 g21 p21 0 segment_off
+Xoff22 g22 p22 0 segment_off
+Xoff23 g23 p23 0 segment_off
+Xoff24 g24 p24 0 segment_off
+Xoff25 g25 p25 0 segment_off
+Xoff26 g26 p26 0 segment_off
+Xoff27 g27 p27 0 segment_off
+Xoff28 g28 p28 0 segment_off
+Xoff29 g29 p29 0 segment_off
+Xoff30 g30 p30 0 segment_off
+Xoff31 g31 p31 0 segment_off
 
-* global bus, segment 0 at the far end
+* global bus and reset-drain line, segment 0 at the far end
 Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
+Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire
 
 * sink and CDS at the near end, ADC input as the CDS load
 Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
+Xrd rd pnear vddl vsup 0 reset_drain
+Xclamp clamp near vddl 0 bus_clamp
 * ADC input, 100 fF: 2 fF/um2 on (6.92+0.15)^2 um2
 Xadcr outr 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xadcs outs 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32) v(xseg0.xpix31.fd) v(xseg1.xpix0.fd)
+.save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
++ v(xseg0.xpix30.fd) v(xseg0.xpix31.fd) v(xseg1.xpix0.fd)
 + i(vsup) i(vddl) v(vsup) v(vddl)
 
 .control
@@ -192,7 +221,9 @@ meas tran vdd_w avg p_sup from=25.400u to=27.400u
 meas tran vddl_w avg p_log from=25.400u to=27.400u
 meas tran bus_far find v(g0) at=25.790u
 meas tran bus_near find v(near) at=25.790u
-meas tran fd_reset find v(xseg0.xpix31.fd) at=25.790u
+meas tran fd_reset30 find v(xseg0.xpix30.fd) at=24.790u
+meas tran fd_reset31 find v(xseg0.xpix31.fd) at=25.790u
+meas tran fd_reset32 find v(xseg1.xpix0.fd) at=26.790u
 meas tran supply find v(vsup) at=25u
 let half = supply/2
 let tenth = supply/10
@@ -219,7 +250,9 @@ echo "dark_mv = $&dark_mv"
 echo "power_uw = $&power_uw"
 echo "bus_reset_far_v = $&bus_far"
 echo "bus_reset_near_v = $&bus_near"
-echo "fd_reset_v = $&fd_reset"
+echo "fd_reset30_v = $&fd_reset30"
+echo "fd_reset31_v = $&fd_reset31"
+echo "fd_reset32_v = $&fd_reset32"
 echo "margin_tx_ns = $&margin_tx_ns"
 echo "margin_en_ns = $&margin_en_ns"
 

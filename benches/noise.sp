@@ -7,23 +7,28 @@ altseg read noise at the signal phase: an estimate from .noise plus kT/C
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/benches/lib/ibias.sp
 .include $ROOT/benches/lib/one_segment.sp
+.include $ROOT/benches/lib/row_phases.sp
 
-.param t0=24.4u ne=0 fd_hold=2.6 rhold=1e15
+.param t0=24.4u ne=0 fd_hold=2.6 rhold=1e15 signal=0
 
 * dc values are the signal phase, for .op and .noise
 Vsup vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 Vddl vddl 0 dc {vdd_logic} pwl(0 0 100n {vdd_logic})
-Vrst in_rst 0 dc 0 pwl(0 0 100n {vdd_logic} {t0+60n} {vdd_logic} {t0+61n} 0)
-Vtx in_tx 0 dc 0 pwl(0 0 {t0-250n} 0 {t0-249n} {vdd_logic} {t0-170n} {vdd_logic} {t0-169n} 0
-+ {t0+400n} 0 {t0+401n} {vdd_logic} {t0+480n} {vdd_logic} {t0+481n} 0)
-Vsel in_sel 0 dc {vdd_logic} pwl(0 0 {t0} 0 {t0+1n} {vdd_logic})
-Vseg in_seg 0 dc {vdd_logic} pwl(0 0 {t0} 0 {t0+1n} {vdd_logic})
-Vshr in_shr 0 dc 0 pwl(0 0 {t0} 0 {t0+1n} {vdd_logic} {t0+400n} {vdd_logic} {t0+401n} 0)
-Vshs in_shs 0 dc {vdd_logic} pwl(0 0 {t0+410n} 0 {t0+411n} {vdd_logic} {t0+880n} {vdd_logic} {t0+881n} 0)
-Ven in_en 0 dc {vdd_logic} pwl(0 0 {t0} 0 {t0+1n} {vdd_logic} {t0+890n} {vdd_logic} {t0+891n} 0)
 
+* row phases: pixel 30 read in row A, pixel 31 read in row B from t0
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx p_sel p_seg in_shr p_shs p_en in_rd in_clamp row_phases t0={t0} pairs=2
+
+* signal-phase levels
+* The phase sources hold their first value, 0 V, in .op. These add the signal phase's high
+* inputs (SEL, SEG, SHS, EN) for .op and .noise only, and are 0 V through the transients.
+Vop_sel in_sel p_sel dc {signal*vdd_logic}
+Vop_seg in_seg p_seg dc {signal*vdd_logic}
+Vop_shs in_shs p_shs dc {signal*vdd_logic}
+Vop_en in_en p_en dc {signal*vdd_logic}
+
+Xpd30 pd30 0 ppd ne=0
 Xpd pd 0 ppd ne={ne} tstart={t0-150n} tlen=100n
-Xcol in_rst in_tx in_sel in_seg in_shr in_shs in_en pd outr outs near vsup vddl one_segment
+Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 * FD held at its signal-phase level for the operating point
 * The operating point converges at every corner only with ngspice's own gmin of 1e-12 on
@@ -36,6 +41,21 @@ Vhold_fd hold_fd 0 {fd_hold}
 * probes across the on switches: their noise, scaled to 4kT/R_on, stands in for the switches
 Rprobe_sel xcol.xseg0.xpix31.sfs xcol.xseg0.lbus 1G
 Rprobe_seg xcol.xseg0.lbus xcol.g0 1G
+
+* probes across the level shifters' fully-on output NMOS (OUT low, or OUTB low), whose kit noise is nan
+* Each row line carries one pixel's gate and 7 um of wire, the column's share of its row.
+Rprobe_rst30 xcol.w_rst30 0 1G
+Rprobe_tx30 xcol.w_tx30 0 1G
+Rprobe_sel30 xcol.w_sel30 0 1G
+Rprobe_rst31 xcol.w_rst 0 1G
+Rprobe_tx31 xcol.w_tx 0 1G
+Rprobe_shr xcol.shr 0 1G
+Rprobe_rd xcol.rd 0 1G
+Rprobe_clamp xcol.clamp 0 1G
+Rprobe_selb xcol.nc_sel 0 1G
+Rprobe_segb xcol.nc_seg 0 1G
+Rprobe_shsb xcol.shsb 0 1G
+Rprobe_enb xcol.enb 0 1G
 
 * hold capacitance at OUTR, read in .ac
 Itest 0 outr dc 0 ac 0
@@ -66,6 +86,7 @@ echo "gain_uv_per_e = $&gain"
 
 * operating point of the dark signal phase, FD held at its transient level
 alterparam ne=0
+alterparam signal=1
 alterparam fd_hold=$fd_level
 alterparam rhold=1e9
 reset
@@ -81,6 +102,15 @@ set ron_sel = "$&ron_sel"
 set ron_seg = "$&ron_seg"
 echo "ron_sel_ohm = $&ron_sel"
 echo "ron_seg_ohm = $&ron_seg"
+echo "gain_uv_per_e $gain" > noise_values.txt
+foreach line rst30 tx30 sel30 rst tx shr rd clamp
+  let ron = 1/@m.xcol.xl_{$line}.xno.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  echo "ron_ls_{$line} $&ron" >> noise_values.txt
+end
+foreach line sel seg shs en
+  let ron = 1/@m.xcol.xl_{$line}.xnob.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  echo "ron_ls_{$line}b $&ron" >> noise_values.txt
+end
 
 * hold capacitance
 alter @itest[acmag]=1
@@ -97,7 +127,6 @@ noise v(outs) itest dec 20 1 10g 1
 setplot previous
 set filetype=ascii
 write noise_spectra.raw
-echo "gain_uv_per_e $gain" > noise_values.txt
 echo "ron_sel $ron_sel" >> noise_values.txt
 echo "ron_seg $ron_seg" >> noise_values.txt
 echo "c_hold $c_hold" >> noise_values.txt

@@ -115,17 +115,17 @@ def read_noise(columns, values, groups, replaced, probes, interval, temperature,
         if any(key in device for key in replaced):
             seen_replaced.update(key for key in replaced if key in device)
             continue
-        probe = next((key for key in probes if key in device), None)
+        probe = device if device in probes else None
         if any(math.isnan(value) for value in spectrum):
             raise NoiseError(f"{name} holds nan, and it is not an on switch that is replaced")
         squared = [value * value for value in spectrum]
         if probe:
             seen_probes.add(probe)
-            resistance_probe, on_key = probes[probe]
+            resistance_probe, on_key, probe_part = probes[probe]
             if on_key not in values or values[on_key] <= 0:
                 raise NoiseError(f"no positive on-resistance {on_key} for probe {probe}")
             scale = resistance_probe / values[on_key]
-            parts["switch"] += scale * integrate(frequencies, squared, interval)
+            parts[probe_part] = parts.get(probe_part, 0.0) + scale * integrate(frequencies, squared, interval)
             continue
         part = next((group for group, pattern in groups if pattern in device), "other")
         if "rhold" in device or "xpd" in device.split("."):
@@ -151,7 +151,8 @@ def main(argv=None):
     parser.add_argument("--dropped", action="append", default=[],
                         help="devices left out, such as logic drivers whose rail-held gates reach the output only by coupling")
     parser.add_argument("--probe", action="append", default=[],
-                        help="PATTERN=OHMS=KEY: probe resistor across an on switch, scaled to 4kT/R_on from KEY")
+                        help="NAME=OHMS=KEY[=PART]: probe resistor across an on device, scaled to 4kT/R_on from KEY "
+                             "and counted in PART (default switch)")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -168,9 +169,13 @@ def main(argv=None):
         probes = {}
         for item in arguments.probe:
             fields = item.split("=")
-            if len(fields) != 3:
-                raise NoiseError(f"--probe {item} is not PATTERN=OHMS=KEY")
-            probes[fields[0].lower()] = (float(fields[1]), fields[2])
+            if len(fields) not in (3, 4):
+                raise NoiseError(f"--probe {item} is not NAME=OHMS=KEY[=PART]")
+            try:
+                ohms = float(fields[1])
+            except ValueError as error:
+                raise NoiseError(f"--probe {item}: {fields[1]} is not a resistance") from error
+            probes[fields[0].lower()] = (ohms, fields[2], fields[3] if len(fields) == 4 else "switch")
         columns = read_raw(folder / arguments.spectra)
         values = read_values(folder / arguments.values)
         parts, skipped = read_noise(columns, values, groups, [key.lower() for key in arguments.replaced],
@@ -185,7 +190,8 @@ def main(argv=None):
 
     total = sum(value for name, value in parts.items() if name != "bench")
     print("# read noise is an estimate from .noise plus kT/C, not a periodic noise analysis;")
-    print("# on switches are taken as 4kT/R_on at their operating point, the hold switches as kT/C")
+    print("# on switches and the level shifters' fully-on output NMOS are taken as 4kT/R_on at their")
+    print("# operating point, the hold switches as kT/C")
     if skipped:
         print(f"# left out: {len(skipped)} devices matching {', '.join(arguments.dropped)}")
     for name, value in parts.items():

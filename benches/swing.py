@@ -8,49 +8,75 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH_MODELS = ["ppd", "bus_wire", "segment_off", "driver", "ibias", "one_segment"]
+BENCH_MODELS = ["ppd", "bus_wire", "segment_off", "driver", "ibias", "one_segment", "row_phases"]
 GAIN_DROP = 0.10
+ELECTRON = 1.602e-19
+HISTORIES = {"dark": 0, "saturated": 30000}
+WARM_PAIRS = 2
+FIRST_ROW_US = 20.4
 
 
 class SwingError(Exception):
     pass
 
 
+def photocurrent(name, node, events):
+    """PWL photocurrent: each (row start in us, charge) collected over 100 ns, 150 ns ahead of the row."""
+    points = ["0 0"]
+    for start, charge in events:
+        if charge == 0:
+            continue
+        amplitude = charge * ELECTRON / 99e-9
+        points.append(f"{start - 0.15:.3f}u 0 {start - 0.149:.3f}u {amplitude:.6e} "
+                      f"{start - 0.051:.3f}u {amplitude:.6e} {start - 0.05:.3f}u 0")
+    return [f"{name} {node} 0 pwl(" + points[0]] + [f"+ {point}" for point in points[1:]] + ["+ )"]
+
+
+def schedule(charges):
+    """Pairs of rows: pixel 30 read with a history charge in row A, pixel 31 read with a ramp charge in row B."""
+    pairs = [("warm", 0, 0)] * WARM_PAIRS
+    for history, previous in HISTORIES.items():
+        pairs += [(history, previous, charge) for charge in charges]
+    return pairs
+
+
 def deck(header, netlist, charges):
+    pairs = schedule(charges)
+    last_row_b = FIRST_ROW_US + 2 * len(pairs) - 1
     includes = [f".include {header}", f".include {netlist}", f".include {ROOT}/cells/segment.spice"]
     includes += [f".include {ROOT}/benches/lib/{name}.sp" for name in BENCH_MODELS]
-    runs = []
-    for index, charge in enumerate(charges):
-        runs += [
-            f"alterparam ne={charge}",
-            "reset",
-            "tran 0.5n 25.37u 0 10n",
-            "meas tran fd_reset find v(xcol.xseg0.xpix31.fd) at=24.79u",
-            "meas tran fd_signal find v(xcol.xseg0.xpix31.fd) at=25.27u",
-            "let cdsout = v(outr) - v(outs)",
-            "meas tran cds find cdsout at=25.35u",
-            f"echo \"point {index} {charge} $&fd_reset $&fd_signal $&cds\" >> swing_points.txt",
+    events30 = [(FIRST_ROW_US + 2 * index, previous) for index, (_, previous, _) in enumerate(pairs)]
+    events31 = [(FIRST_ROW_US + 2 * index + 1, charge) for index, (_, _, charge) in enumerate(pairs)]
+    measures = []
+    for index, (history, _, charge) in enumerate(pairs):
+        if history == "warm":
+            continue
+        row_b = FIRST_ROW_US + 2 * index + 1
+        measures += [
+            f"meas tran fd_reset find v(xcol.xseg0.xpix31.fd) at={row_b + 0.39:.2f}u",
+            f"meas tran fd_signal find v(xcol.xseg0.xpix31.fd) at={row_b + 0.87:.2f}u",
+            f"meas tran cds find cdsout at={row_b + 0.95:.2f}u",
+            f"echo \"point {index} {charge} $&fd_reset $&fd_signal $&cds\" >> swing_points_{history}.txt",
         ]
     return "\n".join([
-        "altseg swing: charge ramp on segment 0, pixel 31",
+        "altseg swing: charge ramp on pixel 31 of segment 0, each read after a dark or a saturated row",
         *includes,
-        ".param t0=24.4u ne=0",
+        f".param t0={last_row_b}u",
         "Vsup vsup 0 pwl(0 0 100n {vdd})",
         "Vddl vddl 0 pwl(0 0 100n {vdd_logic})",
-        "Vrst in_rst 0 pwl(0 0 100n {vdd_logic} {t0+60n} {vdd_logic} {t0+61n} 0)",
-        "Vtx in_tx 0 pwl(0 0 {t0-250n} 0 {t0-249n} {vdd_logic} {t0-170n} {vdd_logic} {t0-169n} 0 {t0+400n} 0 {t0+401n} {vdd_logic} {t0+480n} {vdd_logic} {t0+481n} 0)",
-        "Vsel in_sel 0 pwl(0 0 {t0} 0 {t0+1n} {vdd_logic})",
-        "Vseg in_seg 0 pwl(0 0 {t0} 0 {t0+1n} {vdd_logic})",
-        "Vshr in_shr 0 pwl(0 0 {t0} 0 {t0+1n} {vdd_logic} {t0+400n} {vdd_logic} {t0+401n} 0)",
-        "Vshs in_shs 0 pwl(0 0 {t0+410n} 0 {t0+411n} {vdd_logic} {t0+880n} {vdd_logic} {t0+881n} 0)",
-        "Ven in_en 0 pwl(0 0 {t0} 0 {t0+1n} {vdd_logic} {t0+890n} {vdd_logic} {t0+891n} 0)",
-        "Xpd pd 0 ppd ne={ne} tstart={t0-150n} tlen=100n",
-        "Xcol in_rst in_tx in_sel in_seg in_shr in_shs in_en pd outr outs near vsup vddl one_segment",
+        f"Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={{t0}} pairs={len(pairs)}",
+        "Xpd30 pd30 0 ppd ne=0",
+        "Xpd31 pd31 0 ppd ne=0",
+        *photocurrent("Iq30", "pd30", events30),
+        *photocurrent("Iq31", "pd31", events31),
+        "Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd31 outr outs near vsup vddl one_segment",
         ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",
         ".save v(outr) v(outs) v(xcol.xseg0.xpix31.fd)",
         ".control",
         "set num_threads=1",
-        *runs,
+        f"tran 0.5n {last_row_b + 1:.2f}u 0 10n",
+        "let cdsout = v(outr) - v(outs)",
+        *measures,
         ".endc",
         ".end",
         "",
@@ -123,23 +149,28 @@ def main(argv=None):
 
     charges = [round(arguments.top * index / arguments.steps) for index in range(arguments.steps + 1)]
     (folder / "swing.sp").write_text(deck(header, netlist, charges))
-    points_file = folder / "swing_points.txt"
-    points_file.unlink(missing_ok=True)
+    for history in HISTORIES:
+        (folder / f"swing_points_{history}.txt").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "swing.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "swing.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         print(f"swing: ngspice failed, see {folder / 'swing.log'}", file=sys.stderr)
         return 1
+    swings = {}
     try:
-        points = read_points(points_file, len(charges))
-        swing, gain = linear_swing(points)
+        for history in HISTORIES:
+            points = read_points(folder / f"swing_points_{history}.txt", len(charges))
+            swings[history] = (linear_swing(points), points)
     except SwingError as error:
         print(f"swing: {error}", file=sys.stderr)
         return 1
-    for charge, step, output in points:
-        print(f"# ramp {charge:.0f} e-: FD step {step * 1e3:.1f} mV, CDS output {output * 1e3:.1f} mV")
-    print(f"gain_fd = {gain:.4f}")
-    print(f"out_mv = {swing * 1e3:.1f}")
+    for history, ((swing, gain), points) in swings.items():
+        for charge, step, output in points:
+            print(f"# after a {history} row, {charge:.0f} e-: FD step {step * 1e3:.1f} mV, CDS output {output * 1e3:.1f} mV")
+        print(f"out_{history}_mv = {swing * 1e3:.1f}")
+        print(f"gain_fd_{history} = {gain:.4f}")
+    worst = min(swing for (swing, _), _ in swings.values())
+    print(f"out_mv = {worst * 1e3:.1f}")
     return 0
 
 

@@ -6,7 +6,7 @@
 * would hold charge that moves with the signal. FD is one diffusion shared with the reset
 * source and counted here. It is drawn at 1.1 um2 instead of the minimum 0.29 um2 to bring
 * C_FD from 2.0 fF up to 2.5 fF (64 uV/e-, tt).
-XTX FD TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=1.1 pd=4.2 as=0 ps=0
+XTX FD TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=2.4 pd=6.6 as=0 ps=0
 
 * native reset
 * W 0.42 L 0.9: smallest native device, least feedthrough onto FD (0.16 V at tt)

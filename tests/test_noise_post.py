@@ -59,8 +59,30 @@ def test_generators_are_not_counted_twice():
 def test_probe_scaled_to_switch_resistance():
     # a 1 Gohm probe across a 2 kohm switch: the switch makes 5e5 times the probe's noise power
     columns = columns_with(onoise_rprobe_sel=(1e-20, 5e6))
-    parts, _ = noise_post.read_noise(columns, VALUES, [], [], {"rprobe_sel": (1e9, "ron_sel")}, INTERVAL, 27)
+    parts, _ = noise_post.read_noise(columns, VALUES, [], [], {"rprobe_sel": (1e9, "ron_sel", "switch")}, INTERVAL, 27)
     assert parts["switch"] == pytest.approx(5e5 * exact_single_pole(1e-20, 5e6), rel=0.02)
+
+
+def test_probe_counted_in_its_own_part():
+    # a level shifter's output NMOS at 500 ohm: 2e6 times the probe's noise power, in ls
+    columns = columns_with(onoise_rprobe_shr=(1e-20, 5e6), **{
+        "onoise.m.xcol.xl_shs.xpo.msky130_fd_pr__pfet_g5v0d10v5": (1e-14, 5e6)})
+    values = dict(VALUES, ron_ls_shr=500.0)
+    parts, _ = noise_post.read_noise(columns, values, [("ls", ".xl_")], [],
+                                     {"rprobe_shr": (1e9, "ron_ls_shr", "ls")}, INTERVAL, 27)
+    expected = (2e6 * 1e-20 + 1e-14) * math.pi * 5e6 * (1 - math.exp(-2 * math.pi * 5e6 * INTERVAL))
+    assert parts["ls"] == pytest.approx(expected, rel=0.02)
+    assert parts["switch"] == 0.0
+
+
+def test_probe_names_match_whole_in_both_orders():
+    # rprobe_sel is a prefix of rprobe_sel30, and each must take its own on-resistance
+    columns = columns_with(onoise_rprobe_sel=(1e-20, 5e6), onoise_rprobe_sel30=(1e-20, 5e6))
+    values = dict(VALUES, ron_ls_sel30=4000.0)
+    probes = [("rprobe_sel", (1e9, "ron_sel", "switch")), ("rprobe_sel30", (1e9, "ron_ls_sel30", "ls"))]
+    for order in (probes, list(reversed(probes))):
+        parts, _ = noise_post.read_noise(columns, values, [], [], dict(order), INTERVAL, 27)
+        assert parts["switch"] == pytest.approx(2 * parts["ls"], rel=1e-6)
 
 
 def test_ktc_of_two_samples():
@@ -114,3 +136,10 @@ def test_main_without_temperature_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_post.main([]) == 1
     assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+def test_main_with_garbled_probe_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise_post.main(["--probe", "rprobe_shr=1e9"]) == 1
+    assert "NAME=OHMS=KEY" in capsys.readouterr().err

@@ -1,0 +1,207 @@
+altseg start-up: both supply orders, fast and slow ramps, states once both supplies are up
+
+.include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/bus_wire.sp
+.include $ROOT/benches/lib/driver.sp
+.include $ROOT/benches/lib/ibias.sp
+
+* t33 and t18 start the 3.3 V and 1.8 V ramps, each tramp long. EN rises at ten for one row.
+* hold keeps EN's input high from the ramp on, for the held-on reference.
+.param tramp=100n t33=0 t18=1.1u ten=21.2u hold=0
+.csparam vdd_now={vdd}
+.csparam vddl_now={vdd_logic}
+
+* supplies, and the bus held at 1 V through the wire once the 3.3 V supply is up
+Vsup vsup 0 pwl(0 0 {t33+1p} 0 {t33+tramp} {vdd})
+Vddl vddl 0 pwl(0 0 {t18+1p} 0 {t18+tramp} {vdd_logic})
+Vbus g0 0 pwl(0 0 {t33+1p} 0 {t33+tramp} 1)
+
+* 1.8 V inputs at their idle levels, EN high for one row
+Vidle in_idle 0 0
+Ven in_en 0 pwl(0 0 100n {hold*vdd_logic} {ten} {hold*vdd_logic} {ten+1n} {vdd_logic}
++ {ten+890n} {vdd_logic} {ten+891n} {hold*vdd_logic})
+
+* drivers and level shifters, loaded as in the column
+Xd_rst in_idle l_rst vddl 0 driver18
+Xd_tx in_idle l_tx vddl 0 driver18
+Xd_sel in_idle l_sel vddl 0 driver18
+Xd_seg in_idle l_seg vddl 0 driver18
+Xd_shr in_idle l_shr vddl 0 driver18
+Xd_shs in_idle l_shs vddl 0 driver18
+Xd_en in_en l_en vddl 0 driver18
+Xl_rst l_rst o_rst b_rst vddl vsup 0 level_shifter
+Xl_tx l_tx o_tx b_tx vddl vsup 0 level_shifter wpo=0.42 lpo=10
+Xl_sel l_sel o_sel b_sel vddl vsup 0 level_shifter
+Xl_seg l_seg o_seg b_seg vddl vsup 0 level_shifter
+Xl_shr l_shr o_shr b_shr vddl vsup 0 level_shifter
+Xl_shs l_shs o_shs b_shs vddl vsup 0 level_shifter
+Xl_en l_en o_en b_en vddl vsup 0 level_shifter
+Xw_rst o_rst rst row_wire
+Xw_tx o_tx tx row_wire
+Xw_sel o_sel sel row_wire
+Xw_seg o_seg seg row_wire
+
+* one pixel carrying the segment switch, the CDS and the sink on the bus
+Xpd pd 0 ppd ne=0
+Xpix pd tx rst sel lbus lbus near seg vsup 0 pixel
+Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15
++ g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
+Xcds near o_shr b_shr o_shs b_shs outr outs 0 cds
+Vsense near out 0
+* The bias model's 1 uA flows from the start, also while the 3.3 V supply is still down.
+Xbias ibias vsup 0 ibias
+Xsink out ibias o_en b_en vsup 0 sink
+
+.save i(vsense) v(vsup) v(vddl) v(l_en)
++ v(o_rst) v(o_tx) v(o_sel) v(o_seg) v(o_shr) v(o_shs) v(o_en)
++ v(b_rst) v(b_tx) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_en)
+.options method=gear gmin=1e-15
+
+.control
+set num_threads=1
+
+* held-on reference: both supplies together, EN's input high from the ramp on
+alterparam tramp=100n
+alterparam t33=0
+alterparam t18=0
+alterparam ten=1
+alterparam hold=1
+reset
+tran 1n 30u 0 20n
+let en_low = -1
+let i_held = 0
+meas tran en_low min v(o_en) from=1u to=30u
+meas tran i_held find i(vsense) at=30u
+let reference_ok = en_low gt (0.9*vdd_now) and i_held gt 1u
+set reference_ok = "$&reference_ok"
+set i_held = "$&i_held"
+
+* the four start-ups: 3.3 V first and 1.8 V first, each with 100 ns and 100 us ramps.
+* States are read before, inside and after the EN row: every OUT follows its input,
+* every OUTB is its complement, and the sink is on within 2% or off below 10 nA.
+* A new plot drops the vectors of the last one, so totals are carried in variables.
+set wrong_total = 0
+set runs_ok = 1
+set sink_error = 0
+foreach ramp 100n 100u
+  foreach first 33 18
+    let second = $ramp + 1u
+    let t_en = 2*$ramp + 1u + 20u
+    let t_stop = t_en + 3.2u
+    set t_en = "$&t_en"
+    set second = "$&second"
+    alterparam tramp=$ramp
+    if $first eq 33
+      alterparam t33=0
+      alterparam t18=$&second
+    else
+      alterparam t33=$&second
+      alterparam t18=0
+    end
+    alterparam ten=$t_en
+    alterparam hold=0
+    reset
+    tran 1n $&t_stop 0 20n
+
+    let run_ok = 1
+    let run_wrong = 0
+    let error_pct = 0
+
+    * for the power sequence only: outputs high while the second supply is still down
+    let t_alone = $second - 10n
+    let early_high = 0
+    if $first eq 33
+      foreach name rst tx sel seg shr shs en
+        let level = -1
+        meas tran level find v(o_$name) at=$&t_alone
+        let early_high = early_high + (level gt (0.5*vdd_now))
+      end
+      set order = "3.3 v first"
+    else
+      set order = "1.8 v first"
+    end
+    foreach phase 0 1 2
+      if $phase eq 0
+        let t_check = $t_en - 100n
+      end
+      if $phase eq 1
+        let t_check = $t_en + 800n
+      end
+      if $phase eq 2
+        let t_check = $t_en + 2.89u
+      end
+
+      * bench inputs: supplies up and the EN driver where the timeline puts it
+      let level = -1
+      meas tran level find v(vsup) at=$&t_check
+      let run_ok = run_ok and level gt (0.999*vdd_now)
+      let level = -1
+      meas tran level find v(vddl) at=$&t_check
+      let run_ok = run_ok and level gt (0.999*vddl_now)
+      let level = -1
+      meas tran level find v(l_en) at=$&t_check
+      if $phase eq 1
+        let run_ok = run_ok and level gt (0.9*vddl_now)
+      else
+        let run_ok = run_ok and level lt (0.1*vddl_now) and level gt -1
+      end
+
+      * level shifters: the six idle ones low, EN high inside the row only
+      foreach name rst tx sel seg shr shs
+        let level = -1
+        meas tran level find v(o_$name) at=$&t_check
+        let run_ok = run_ok and level gt -1
+        let run_wrong = run_wrong + (level gt (0.1*vdd_now))
+        let level = -1
+        meas tran level find v(b_$name) at=$&t_check
+        let run_ok = run_ok and level gt -1
+        let run_wrong = run_wrong + (level lt (0.9*vdd_now))
+      end
+      let level = -1
+      meas tran level find v(o_en) at=$&t_check
+      let run_ok = run_ok and level gt -1
+      let level_b = -1
+      meas tran level_b find v(b_en) at=$&t_check
+      let run_ok = run_ok and level_b gt -1
+      if $phase eq 1
+        let run_wrong = run_wrong + (level lt (0.9*vdd_now)) + (level_b gt (0.1*vdd_now))
+      else
+        let run_wrong = run_wrong + (level gt (0.1*vdd_now)) + (level_b lt (0.9*vdd_now))
+      end
+
+      * sink
+      let current = 1
+      meas tran current find i(vsense) at=$&t_check
+      let run_ok = run_ok and current lt 1
+      if $phase eq 1
+        let error_pct = 100*abs(current - $i_held)/$i_held
+        let run_wrong = run_wrong + (error_pct gt 2)
+      else
+        let run_wrong = run_wrong + (abs(current) gt 10n)
+      end
+    end
+
+    echo "start-up with $ramp ramps, $order: $&run_wrong wrong states, sink $&error_pct % from held on, $&early_high outputs high before the second supply"
+    let total = $wrong_total + run_wrong
+    let all_ok = $runs_ok and run_ok
+    let worst = $sink_error
+    if error_pct gt worst
+      let worst = error_pct
+    end
+    set wrong_total = "$&total"
+    set runs_ok = "$&all_ok"
+    set sink_error = "$&worst"
+  end
+end
+
+if $reference_ok and $runs_ok
+  let held_ua = 1e6*$i_held
+  echo "wrong_states = $wrong_total"
+  echo "sink_error_pct = $sink_error"
+  echo "held_ua = $&held_ua"
+else
+  echo "startup bench: a run or a measure is missing, no figures"
+  echo "reference $reference_ok, start-ups $runs_ok"
+end
+.endc
+.end
