@@ -31,30 +31,33 @@ Vshr_rows in_shr shr_warm pwl(0 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+400n)} {vdd_logic} {at(t32+401n)} 0)
 Vshr_warm shr_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 399n 1u 7)
 Vshs_rows in_shs shs_warm pwl(0 0
-+ {at(t31+410n)} 0 {at(t31+411n)} {vdd_logic} {at(t31+880n)} {vdd_logic} {at(t31+881n)} 0
-+ {at(t32+410n)} 0 {at(t32+411n)} {vdd_logic} {at(t32+880n)} {vdd_logic} {at(t32+881n)} 0)
-Vshs_warm shs_warm 0 pulse(0 {vdd_logic} 18.81u 1n 1n 469n 1u 7)
++ {at(t31+490n)} 0 {at(t31+491n)} {vdd_logic} {at(t31+880n)} {vdd_logic} {at(t31+881n)} 0
++ {at(t32+490n)} 0 {at(t32+491n)} {vdd_logic} {at(t32+880n)} {vdd_logic} {at(t32+881n)} 0)
+Vshs_warm shs_warm 0 pulse(0 {vdd_logic} 18.89u 1n 1n 389n 1u 7)
 Ven_rows in_en en_warm pwl(0 0
 + {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+890n)} {vdd_logic} {at(t31+891n)} 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+890n)} {vdd_logic} {at(t32+891n)} 0)
 Ven_warm en_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 889n 1u 7)
 Vrd_rows in_rd rd_warm pwl(0 0
 + {at(t31+10n)} 0 {at(t31+11n)} {vdd_logic} {at(t31+30n)} {vdd_logic} {at(t31+31n)} 0
-+ {at(t32+10n)} 0 {at(t32+11n)} {vdd_logic} {at(t32+30n)} {vdd_logic} {at(t32+31n)} 0)
-Vrd_warm rd_warm 0 pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 7)
++ {at(t31+890n)} 0 {at(t31+891n)} {vdd_logic} {at(t31+910n)} {vdd_logic} {at(t31+911n)} 0
++ {at(t32+10n)} 0 {at(t32+11n)} {vdd_logic} {at(t32+30n)} {vdd_logic} {at(t32+31n)} 0
++ {at(t32+890n)} 0 {at(t32+891n)} {vdd_logic} {at(t32+910n)} {vdd_logic} {at(t32+911n)} 0)
+Vrd_warm rd_warm rd_shutter pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 7)
+Vrd_shutter rd_shutter 0 pulse(0 {vdd_logic} 19.29u 1n 1n 19n 1u 7)
 Vclamp_rows in_clamp clamp_warm pwl(0 0
 + {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+70n)} {vdd_logic} {at(t31+71n)} 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+70n)} {vdd_logic} {at(t32+71n)} 0)
 Vclamp_warm clamp_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 69n 1u 7)
 
-* judged rows; their pixels are shuttered in row 29
-Vrst31 in_rst31 0 pwl(0 0 {tshutter} 0 {tshutter+1n} {vdd_logic} {tshutter+60n} {vdd_logic} {tshutter+61n} 0
+* judged rows; their pixels are shuttered at the end of row 29, after its signal sample
+Vrst31 in_rst31 0 pwl(0 0 {tshutter+890n} 0 {tshutter+891n} {vdd_logic} {tshutter+990n} {vdd_logic} {tshutter+991n} 0
 + {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+60n)} {vdd_logic} {at(t31+61n)} 0)
-Vrst32 in_rst32 0 pwl(0 0 {tshutter} 0 {tshutter+1n} {vdd_logic} {tshutter+60n} {vdd_logic} {tshutter+61n} 0
+Vrst32 in_rst32 0 pwl(0 0 {tshutter+890n} 0 {tshutter+891n} {vdd_logic} {tshutter+990n} {vdd_logic} {tshutter+991n} 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+60n)} {vdd_logic} {at(t32+61n)} 0)
-Vtx31 in_tx31 0 pwl(0 0 {tshutter+30n} 0 {tshutter+31n} {vdd_logic} {tshutter+50n} {vdd_logic} {tshutter+51n} 0
+Vtx31 in_tx31 0 pwl(0 0 {tshutter+900n} 0 {tshutter+901n} {vdd_logic} {tshutter+980n} {vdd_logic} {tshutter+981n} 0
 + {at(t31+400n)} 0 {at(t31+401n)} {vdd_logic} {at(t31+480n)} {vdd_logic} {at(t31+481n)} 0)
-Vtx32 in_tx32 0 pwl(0 0 {tshutter+30n} 0 {tshutter+31n} {vdd_logic} {tshutter+50n} {vdd_logic} {tshutter+51n} 0
+Vtx32 in_tx32 0 pwl(0 0 {tshutter+900n} 0 {tshutter+901n} {vdd_logic} {tshutter+980n} {vdd_logic} {tshutter+981n} 0
 + {at(t32+400n)} 0 {at(t32+401n)} {vdd_logic} {at(t32+480n)} {vdd_logic} {at(t32+481n)} 0)
 Vsel31 in_sel31 0 pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
 Vsel32 in_sel32 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
@@ -99,17 +102,17 @@ Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
 Xl_en l_en en enb vddl vsup 0 level_shifter
 Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter
 Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter
-Xw_rst30 w_rst30 rst30 row_wire
-Xw_rst31 w_rst31 rst31 row_wire
-Xw_rst32 w_rst32 rst32 row_wire
-Xw_tx30 w_tx30 tx30 row_wire
-Xw_tx31 w_tx31 tx31 row_wire
-Xw_tx32 w_tx32 tx32 row_wire
-Xw_sel30 w_sel30 sel30 row_wire
-Xw_sel31 w_sel31 sel31 row_wire
-Xw_sel32 w_sel32 sel32 row_wire
-Xw_seg0 w_seg0 seg0 row_wire
-Xw_seg1 w_seg1 seg1 row_wire
+Xw_rst30 w_rst30 rst30 row_wire c=0
+Xw_rst31 w_rst31 rst31 row_wire c=0
+Xw_rst32 w_rst32 rst32 row_wire c=0
+Xw_tx30 w_tx30 tx30 row_wire c=0
+Xw_tx31 w_tx31 tx31 row_wire c=0
+Xw_tx32 w_tx32 tx32 row_wire c=0
+Xw_sel30 w_sel30 sel30 row_wire c=0
+Xw_sel31 w_sel31 sel31 row_wire c=0
+Xw_sel32 w_sel32 sel32 row_wire c=0
+Xw_seg0 w_seg0 seg0 row_wire c=0
+Xw_seg1 w_seg1 seg1 row_wire c=0
 
 * photodiodes: row 31 integrates during row 30, after its shutter; idle pixels sit empty
 Xpd30 pd30 0 ppd ne=0
@@ -188,8 +191,8 @@ Xoff30 g30 p30 0 segment_off
 Xoff31 g31 p31 0 segment_off
 
 * global bus and reset-drain line, segment 0 at the far end
-Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
-Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire
+Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire drawn=2
+Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire drawn=2
 
 * sink and CDS at the near end, ADC input as the CDS load
 Xbias ibias vsup 0 ibias
@@ -203,7 +206,7 @@ Xadcs outs 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
-+ v(xseg0.xpix30.fd) v(xseg0.xpix31.fd) v(xseg1.xpix0.fd)
++ v(xseg0.xpix30_fd) v(xseg0.xpix31_fd) v(xseg1.xpix0_fd)
 + i(vsup) i(vddl) v(vsup) v(vddl)
 
 .control
@@ -221,9 +224,9 @@ meas tran vdd_w avg p_sup from=25.400u to=27.400u
 meas tran vddl_w avg p_log from=25.400u to=27.400u
 meas tran bus_far find v(g0) at=25.790u
 meas tran bus_near find v(near) at=25.790u
-meas tran fd_reset30 find v(xseg0.xpix30.fd) at=24.790u
-meas tran fd_reset31 find v(xseg0.xpix31.fd) at=25.790u
-meas tran fd_reset32 find v(xseg1.xpix0.fd) at=26.790u
+meas tran fd_reset30 find v(xseg0.xpix30_fd) at=24.790u
+meas tran fd_reset31 find v(xseg0.xpix31_fd) at=25.790u
+meas tran fd_reset32 find v(xseg1.xpix0_fd) at=26.790u
 meas tran supply find v(vsup) at=25u
 let half = supply/2
 let tenth = supply/10

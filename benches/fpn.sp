@@ -9,35 +9,52 @@ altseg column offset: one dark row on segment 0, for the fixed-seed mismatch run
 .include $ROOT/benches/lib/one_segment.sp
 .include $ROOT/benches/lib/row_phases.sp
 
-.param t0=24.4u
+.param t0=24.4u pairs=2
 .csparam supply={vdd}
+.csparam start={t0}
 
 Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
-Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs=2
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs={pairs}
 Xpd30 pd30 0 ppd ne=0
 Xpd pd 0 ppd ne=0
 Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31.fd) v(xcol.pnear)
+.save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31.fd)
 
 .control
 set num_threads=1
-tran 0.5n 25.37u 0 10n
+let stop = start + 970n
+let sample = start + 950n
+let before_tx = start + 390n
+let after_reset = start + 300n
+tran 0.5n $&stop 0 10n
 let cds = v(outr) - v(outs)
-meas tran dark find cds at=25.35u
-meas tran fd_reset find v(xcol.xseg0.xpix31.fd) at=24.79u
+meas tran dark find cds at=$&sample
+meas tran fd_reset find v(xcol.xseg0.xpix31.fd) at=$&before_tx
 let half = supply/2
 let tenth = supply/10
-meas tran shr_open when v(xcol.shr)=$&half fall=1 td=24.7u
-meas tran tx_start when v(xcol.tx)=$&tenth rise=1 td=24.7u
+meas tran shr_open when v(xcol.shr)=$&half fall=1 td=$&after_reset
+meas tran tx_start when v(xcol.tx)=$&tenth rise=1 td=$&after_reset
 let offset_mv = 1000*dark
 let margin_tx_ns = 1e9*(tx_start - shr_open)
 echo "offset_mv = $&offset_mv"
 echo "margin_tx_ns = $&margin_tx_ns"
 echo "fd_reset_v = $&fd_reset"
+
+* threshold shifts that the sample drew, from the kit's delvto
+let sf_dvt_mv = 1000*@m.xcol.xseg0.xpix31.xsf.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let tx_dvt_mv = 1000*@m.xcol.xseg0.xpix31.xtx.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let rst_dvt_mv = 1000*@m.xcol.xseg0.xpix31.xrst.msky130_fd_pr__nfet_05v0_nvt[delvto]
+let shr_dvt_mv = 1000*@m.xcol.xcds.xsr.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let shs_dvt_mv = 1000*@m.xcol.xcds.xss.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+echo "sf_dvt_mv = $&sf_dvt_mv"
+echo "tx_dvt_mv = $&tx_dvt_mv"
+echo "rst_dvt_mv = $&rst_dvt_mv"
+echo "shr_dvt_mv = $&shr_dvt_mv"
+echo "shs_dvt_mv = $&shs_dvt_mv"
 rusage time
 .endc
 .end

@@ -9,7 +9,8 @@ altseg read noise at the signal phase: an estimate from .noise plus kT/C
 .include $ROOT/benches/lib/one_segment.sp
 .include $ROOT/benches/lib/row_phases.sp
 
-.param t0=24.4u ne=0 fd_hold=2.6 rhold=1e15 signal=0
+.param t0=12.4u ne=0 fd_hold=2.6 rhold=1e15 signal=0
+.csparam start={t0}
 
 * dc values are the signal phase, for .op and .noise
 Vsup vsup 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -27,7 +28,7 @@ Vop_shs in_shs p_shs dc {signal*vdd_logic}
 Vop_en in_en p_en dc {signal*vdd_logic}
 
 Xpd30 pd30 0 ppd ne=0
-Xpd pd 0 ppd ne={ne} tstart={t0-150n} tlen=100n
+Xpd pd 0 ppd ne={ne} tstart={t0+250n} tlen=100n
 Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 * FD held at its signal-phase level for the operating point
@@ -67,19 +68,25 @@ Itest 0 outr dc 0 ac 0
 set num_threads=1
 
 * conversion gain from a dark and a 2,000 e- read
-tran 0.5n 25.37u 0 10n
+let stop = start + 970n
+let sample = start + 950n
+let signal_phase = start + 860n
+set stop = "$&stop"
+set sample = "$&sample"
+set signal_phase = "$&signal_phase"
+tran 0.5n $stop 0 10n
 let cds = v(outr) - v(outs)
-meas tran dark find cds at=25.35u
-meas tran fd_level find v(xcol.xseg0.xpix31.fd) at=25.26u
-meas tran bus_level find v(near) at=25.26u
+meas tran dark find cds at=$sample
+meas tran fd_level find v(xcol.xseg0.xpix31.fd) at=$signal_phase
+meas tran bus_level find v(near) at=$signal_phase
 set fd_level = "$&fd_level"
 set bus_level = "$&bus_level"
 set dark = "$&dark"
 alterparam ne=2000
 reset
-tran 0.5n 25.37u 0 10n
+tran 0.5n $stop 0 10n
 let cds = v(outr) - v(outs)
-meas tran bright find cds at=25.35u
+meas tran bright find cds at=$sample
 let gain = 1e6*(bright - $dark)/2000
 set gain = "$&gain"
 echo "gain_uv_per_e = $&gain"

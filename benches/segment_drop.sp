@@ -1,7 +1,7 @@
 altseg segment: drop across SEL and SEG of the selected pixel at the bias current
 
-* Pixel 31, the far end of the local bus from the segment switch, is read, and unread rows are
-* held in reset. The drop is read where GBUS sits at the reset level of the headroom budget,
+* Pixel 31, the far end of the local bus from the segment switch, is read; unread rows hold RST,
+* TX and SEL low. The drop is read where GBUS sits at the reset level of the headroom budget,
 * vdd - 2.1 V (FD 0.6 V below vdd, follower VGS 1.5 V): a sweep of FD finds that point.
 .param rrow=2k
 .csparam vdd_now={vdd}
@@ -17,23 +17,23 @@ Xseg pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd
 + pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd
 + txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff
 + txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff txoff
-+ rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld
-+ rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstheld rstread
++ rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff
++ rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstoff rstread
 + seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff
 + seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff seloff selread
 + seg gbus vsup 0 segment
 
 * row drivers, through the level shifter's output resistance
 Rtx txoff 0 {rrow}
-Rrst rstheld vsup {rrow}
+Rrst rstoff 0 {rrow}
 Rrstread rstread 0 {rrow}
 Rsel seloff 0 {rrow}
 Rselread selread vsup {rrow}
 Rseg seg vsup {rrow}
 
-* FD of the read pixel, and the column sink as an ideal load
+* FD of the read pixel, and a 12 uA test current, the sink's nominal current, out of GBUS
 Vfd xseg.xpix31.fd 0 {vdd-0.6}
-Iload gbus 0 12u
+Itest gbus 0 12u
 
 .control
 set num_threads=1

@@ -21,14 +21,14 @@ class SwingError(Exception):
 
 
 def photocurrent(name, node, events):
-    """PWL photocurrent: each (row start in us, charge) collected over 100 ns, 150 ns ahead of the row."""
+    """PWL photocurrent: each (row start in us, charge) collected from 150 to 250 ns into the row."""
     points = ["0 0"]
     for start, charge in events:
         if charge == 0:
             continue
         amplitude = charge * ELECTRON / 99e-9
-        points.append(f"{start - 0.15:.3f}u 0 {start - 0.149:.3f}u {amplitude:.6e} "
-                      f"{start - 0.051:.3f}u {amplitude:.6e} {start - 0.05:.3f}u 0")
+        points.append(f"{start + 0.15:.3f}u 0 {start + 0.151:.3f}u {amplitude:.6e} "
+                      f"{start + 0.249:.3f}u {amplitude:.6e} {start + 0.25:.3f}u 0")
     return [f"{name} {node} 0 pwl(" + points[0]] + [f"+ {point}" for point in points[1:]] + ["+ )"]
 
 
@@ -43,7 +43,7 @@ def schedule(charges):
 def deck(header, netlist, charges):
     pairs = schedule(charges)
     last_row_b = FIRST_ROW_US + 2 * len(pairs) - 1
-    includes = [f".include {header}", f".include {netlist}", f".include {ROOT}/cells/segment.spice"]
+    includes = [f".include {header}", f".include {netlist}"]
     includes += [f".include {ROOT}/benches/lib/{name}.sp" for name in BENCH_MODELS]
     events30 = [(FIRST_ROW_US + 2 * index, previous) for index, (_, previous, _) in enumerate(pairs)]
     events31 = [(FIRST_ROW_US + 2 * index + 1, charge) for index, (_, _, charge) in enumerate(pairs)]
@@ -53,8 +53,8 @@ def deck(header, netlist, charges):
             continue
         row_b = FIRST_ROW_US + 2 * index + 1
         measures += [
-            f"meas tran fd_reset find v(xcol.xseg0.xpix31.fd) at={row_b + 0.39:.2f}u",
-            f"meas tran fd_signal find v(xcol.xseg0.xpix31.fd) at={row_b + 0.87:.2f}u",
+            f"meas tran fd_reset find v(xcol.xseg0.xpix31_fd) at={row_b + 0.39:.2f}u",
+            f"meas tran fd_signal find v(xcol.xseg0.xpix31_fd) at={row_b + 0.87:.2f}u",
             f"meas tran cds find cdsout at={row_b + 0.95:.2f}u",
             f"echo \"point {index} {charge} $&fd_reset $&fd_signal $&cds\" >> swing_points_{history}.txt",
         ]
@@ -71,7 +71,7 @@ def deck(header, netlist, charges):
         *photocurrent("Iq31", "pd31", events31),
         "Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd31 outr outs near vsup vddl one_segment",
         ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",
-        ".save v(outr) v(outs) v(xcol.xseg0.xpix31.fd)",
+        ".save v(outr) v(outs) v(xcol.xseg0.xpix31_fd)",
         ".control",
         "set num_threads=1",
         f"tran 0.5n {last_row_b + 1:.2f}u 0 10n",

@@ -4,12 +4,13 @@
 * transfer gate
 * The PD side is the pinned photodiode, with no n+ junction, so as=0 ps=0: a junction there
 * would hold charge that moves with the signal. FD is one diffusion shared with the reset
-* source and counted here. It is drawn at 1.1 um2 instead of the minimum 0.29 um2 to bring
-* C_FD from 2.0 fF up to 2.5 fF (64 uV/e-, tt).
+* source and counted here. At 2.4 um2 it brings C_FD to about 3.2 fF (50 uV/e-, tt), so that
+* 12,000 e- leave FD above the level of the emptied photodiode and the transfer stays complete.
+* At 2.5 fF the bright read lost charge to the photodiode in a way that followed the bus.
 XTX FD TX PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=2.4 pd=6.6 as=0 ps=0
 
-* native reset
-* W 0.42 L 0.9: smallest native device, least feedthrough onto FD (0.16 V at tt)
+* native reset, drain on the pixel supply, which the column pulls to VDDL for a hard reset
+* W 0.42 L 0.9: smallest native device, least feedthrough onto FD (0.13 V at tt)
 XRST VDD RST FD VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=0.9 ad=0.1218 pd=1.42 as=0 ps=0
 
 * source follower, SFS shared with the select drain and counted here

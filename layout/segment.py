@@ -17,9 +17,9 @@ PITCH = 7.0
 PIXELS = 32
 
 # FD diffusion, TX drain and reset source together
-# FD is drawn one contact long (0.33 um2) instead of the schematic's 1.1 um2, because its li and poly
-# to the follower add about 0.6 fF. C_FD then extracts at 2.54 fF at tt, as the schematic's 2.49 fF.
-FD_LENGTH = 0.29
+# FD is drawn 1 um long (about 1.1 um2) against the schematic's 2.4 um2, because its li and poly to
+# the follower add about 0.6 fF, the junction of the missing 1.3 um2. 1 um is the most the chain takes.
+FD_LENGTH = 1.0
 NECK = 0.1  # keeps the reset gate's poly 0.075 from the wide FD
 
 # source and drain lengths along the channel

@@ -24,7 +24,7 @@ WORK = ROOT / "build/plots/column"
 PNG = ROOT / "doc/column_rows.png"
 
 VECTORS = [
-    "v(near)", "v(g0)", "v(outr)", "v(outs)", "v(xseg0.xpix31.fd)", "v(xseg1.xpix0.fd)",
+    "v(near)", "v(g0)", "v(outr)", "v(outs)", "v(xseg0.xpix31_fd)", "v(xseg1.xpix0_fd)",
     "v(shr)", "v(shs)", "v(en)", "v(tx31)", "v(tx32)",
 ]
 DATA = "rows.txt"

@@ -9,8 +9,9 @@ Xp2 OUT mid VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 .ends driver18
 
 * 7 um of row line at 0.17 fF/um and 0.42 ohm/um, one pi section
-.subckt row_wire A B
-Ca A 0 0.595f
+* Rows of a drawn segment take c=0, since the extracted segment holds their line.
+.subckt row_wire A B params: c=0.595f
+Ca A 0 {c}
 Rw A B 2.94
-Cb B 0 0.595f
+Cb B 0 {c}
 .ends row_wire

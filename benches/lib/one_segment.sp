@@ -29,13 +29,13 @@ Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
 Xl_en l_en en enb vddl vsup 0 level_shifter
 Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter
 Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter
-Xw_rst30 w_rst30 rst30 row_wire
-Xw_tx30 w_tx30 tx30 row_wire
-Xw_sel30 w_sel30 sel30 row_wire
-Xw_rst w_rst rst row_wire
-Xw_tx w_tx tx row_wire
-Xw_sel w_sel sel row_wire
-Xw_seg w_seg seg row_wire
+Xw_rst30 w_rst30 rst30 row_wire c=0
+Xw_tx30 w_tx30 tx30 row_wire c=0
+Xw_sel30 w_sel30 sel30 row_wire c=0
+Xw_rst w_rst rst row_wire c=0
+Xw_tx w_tx tx row_wire c=0
+Xw_sel w_sel sel row_wire c=0
+Xw_seg w_seg seg row_wire c=0
 
 * idle pixels: one reset after power-up, then FD floats as in the array
 Xpdidle pdidle 0 ppd ne=0
@@ -95,8 +95,8 @@ Xoff30 g30 p30 0 segment_off
 Xoff31 g31 p31 0 segment_off
 
 * global bus and reset-drain line, segment 0 at the far end
-Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
-Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire
+Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire drawn=1
+Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire drawn=1
 
 Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
