@@ -40,11 +40,11 @@ Ven_rows in_en en_warm pwl(0 0
 Ven_warm en_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 889n 1u 7)
 Vrd_rows in_rd rd_warm pwl(0 0
 + {at(t31+10n)} 0 {at(t31+11n)} {vdd_logic} {at(t31+30n)} {vdd_logic} {at(t31+31n)} 0
-+ {at(t31+890n)} 0 {at(t31+891n)} {vdd_logic} {at(t31+910n)} {vdd_logic} {at(t31+911n)} 0
++ {at(t31+890n)} 0 {at(t31+891n)} {vdd_logic} {at(t31+930n)} {vdd_logic} {at(t31+931n)} 0
 + {at(t32+10n)} 0 {at(t32+11n)} {vdd_logic} {at(t32+30n)} {vdd_logic} {at(t32+31n)} 0
-+ {at(t32+890n)} 0 {at(t32+891n)} {vdd_logic} {at(t32+910n)} {vdd_logic} {at(t32+911n)} 0)
++ {at(t32+890n)} 0 {at(t32+891n)} {vdd_logic} {at(t32+930n)} {vdd_logic} {at(t32+931n)} 0)
 Vrd_warm rd_warm rd_shutter pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 7)
-Vrd_shutter rd_shutter 0 pulse(0 {vdd_logic} 19.29u 1n 1n 19n 1u 7)
+Vrd_shutter rd_shutter 0 pulse(0 {vdd_logic} 19.29u 1n 1n 39n 1u 7)
 Vclamp_rows in_clamp clamp_warm pwl(0 0
 + {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+70n)} {vdd_logic} {at(t31+71n)} 0
 + {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+70n)} {vdd_logic} {at(t32+71n)} 0)
@@ -200,9 +200,11 @@ Xsink near ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
 Xrd rd pnear vddl vsup 0 reset_drain
 Xclamp clamp near vddl 0 bus_clamp
-* ADC input, 100 fF: 2 fF/um2 on (6.92+0.15)^2 um2
-Xadcr outr 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-Xadcs outs 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* ADC input, 100 fF a side as two MIM units that fit the 7 um pitch, each 2 fF/um2 on (5.5+0.15)(4.275+0.15) um2 = 50 fF
+Xadcr1 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
+Xadcr2 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
+Xadcs1 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
+Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
@@ -241,7 +243,9 @@ meas tran shs_open32 when v(shs)=$&half fall=1 td=27.200u
 meas tran en_start32 when v(en)=$&ninety fall=1 td=27.200u
 let signal_mv = 1000*(cds31 - cds32)
 let dark_mv = 1000*cds32
-let power_uw = -1e6*(vdd_w + vddl_w)
+* The reset-drain and clamp return charge into VDDL; that return is not counted against the draw.
+let vddl_draw = -vddl_w
+let power_uw = 1e6*(-vdd_w + 0.5*(vddl_draw + abs(vddl_draw)))
 let margin_tx31 = tx_start31 - shr_open31
 let margin_tx32 = tx_start32 - shr_open32
 let margin_tx_ns = 0.5e9*(margin_tx31 + margin_tx32 - abs(margin_tx31 - margin_tx32))
@@ -259,8 +263,9 @@ echo "fd_reset32_v = $&fd_reset32"
 echo "margin_tx_ns = $&margin_tx_ns"
 echo "margin_en_ns = $&margin_en_ns"
 
-* settling read: the bright charge scaled to give at least 600 mV (680 mV aimed) at the CDS output
-let ne_settle = 100*ceil(120*680/signal_mv)
+* settling read: the bright charge scaled to give at least 600 mV (740 mV aimed, since the transfer
+* compresses above about 15,000 e-) at the CDS output
+let ne_settle = 100*ceil(120*740/signal_mv)
 echo "settle_charge_e = $&ne_settle"
 alterparam ne31=$&ne_settle
 reset

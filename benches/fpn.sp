@@ -9,7 +9,9 @@ altseg column offset: one dark row on segment 0, for the fixed-seed mismatch run
 .include $ROOT/benches/lib/one_segment.sp
 .include $ROOT/benches/lib/row_phases.sp
 
-.param t0=24.4u pairs=2
+* Rows start 9.4 us after the supply ramp, about five mirror-filter time constants. Against a
+* 21.4 us start the offset of each of 8 samples moved at most 0.07 mV at tt and 0.18 mV at ss_cold.
+.param t0=12.4u pairs=2
 .csparam supply={vdd}
 .csparam start={t0}
 
@@ -22,7 +24,7 @@ Xpd pd 0 ppd ne=0
 Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31.fd)
+.save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31_fd)
 
 .control
 set num_threads=1
@@ -33,7 +35,7 @@ let after_reset = start + 300n
 tran 0.5n $&stop 0 10n
 let cds = v(outr) - v(outs)
 meas tran dark find cds at=$&sample
-meas tran fd_reset find v(xcol.xseg0.xpix31.fd) at=$&before_tx
+meas tran fd_reset find v(xcol.xseg0.xpix31_fd) at=$&before_tx
 let half = supply/2
 let tenth = supply/10
 meas tran shr_open when v(xcol.shr)=$&half fall=1 td=$&after_reset
@@ -44,15 +46,14 @@ echo "offset_mv = $&offset_mv"
 echo "margin_tx_ns = $&margin_tx_ns"
 echo "fd_reset_v = $&fd_reset"
 
-* threshold shifts that the sample drew, from the kit's delvto
-let sf_dvt_mv = 1000*@m.xcol.xseg0.xpix31.xsf.msky130_fd_pr__nfet_g5v0d10v5[delvto]
-let tx_dvt_mv = 1000*@m.xcol.xseg0.xpix31.xtx.msky130_fd_pr__nfet_g5v0d10v5[delvto]
-let rst_dvt_mv = 1000*@m.xcol.xseg0.xpix31.xrst.msky130_fd_pr__nfet_05v0_nvt[delvto]
+* threshold shifts that the sample drew
+* The kit's combined models, which the sign-off simulates, draw mismatch of the 5 V devices and the
+* native reset as a delvto per instance (8.2 mV um over sqrt(W L) for nfet_g5v0d10v5); their voff,
+* nfactor and toxe mismatch terms are commented out there. The drawn pixel's devices use the same
+* subcircuits, but the extracted segment numbers them anew, so the draw is read on the CDS switches,
+* which stay on the schematic: 5.8 mV expected for W 4 L 0.5.
 let shr_dvt_mv = 1000*@m.xcol.xcds.xsr.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 let shs_dvt_mv = 1000*@m.xcol.xcds.xss.msky130_fd_pr__nfet_g5v0d10v5[delvto]
-echo "sf_dvt_mv = $&sf_dvt_mv"
-echo "tx_dvt_mv = $&tx_dvt_mv"
-echo "rst_dvt_mv = $&rst_dvt_mv"
 echo "shr_dvt_mv = $&shr_dvt_mv"
 echo "shs_dvt_mv = $&shs_dvt_mv"
 rusage time

@@ -36,11 +36,12 @@ Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in
 * FD's two junctions, so the hold must be 1 Gohm to keep FD within a few mV. With C_FD that
 * puts the corner near 64 kHz, where the CDS weighting is 0.04. Its own noise is left out.
 * The transients run with the hold open (1e15 ohm) so that FD floats as in the pixel.
-Rhold_fd xcol.xseg0.xpix31.fd hold_fd {rhold}
+Rhold_fd xcol.xseg0.xpix31_fd hold_fd {rhold}
 Vhold_fd hold_fd 0 {fd_hold}
 
 * probes across the on switches: their noise, scaled to 4kT/R_on, stands in for the switches
-Rprobe_sel xcol.xseg0.xpix31.sfs xcol.xseg0.lbus 1G
+* Nets inside the segment carry the extracted names.
+Rprobe_sel xcol.xseg0.xpix31_sfs xcol.xseg0.lbus 1G
 Rprobe_seg xcol.xseg0.lbus xcol.g0 1G
 
 * probes across the level shifters' fully-on output NMOS (OUT low, or OUTB low), whose kit noise is nan
@@ -62,7 +63,8 @@ Rprobe_enb xcol.enb 0 1G
 Itest 0 outr dc 0 ac 0
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(near) v(xcol.xseg0.xpix31.fd)
+.save v(outr) v(outs) v(near) v(xcol.xseg0.xpix31_fd)
++ v(xcol.xseg0.xpix31_sfs) v(xcol.xseg0.lbus) v(xcol.g0) i(v.xcol.vsink)
 
 .control
 set num_threads=1
@@ -77,7 +79,7 @@ set signal_phase = "$&signal_phase"
 tran 0.5n $stop 0 10n
 let cds = v(outr) - v(outs)
 meas tran dark find cds at=$sample
-meas tran fd_level find v(xcol.xseg0.xpix31.fd) at=$signal_phase
+meas tran fd_level find v(xcol.xseg0.xpix31_fd) at=$signal_phase
 meas tran bus_level find v(near) at=$signal_phase
 set fd_level = "$&fd_level"
 set bus_level = "$&bus_level"
@@ -99,12 +101,19 @@ alterparam rhold=1e9
 reset
 option gmin=1e-12
 op
-let fd_error = abs(v(xcol.xseg0.xpix31.fd) - $fd_level)
+let fd_error = abs(v(xcol.xseg0.xpix31_fd) - $fd_level)
 let bus_error = abs(v(near) - $bus_level)
 let op_check_mv = 1000*(fd_error + bus_error + abs(fd_error - bus_error))/2
 echo "op_check_mv = $&op_check_mv"
-let ron_sel = 1/@m.xcol.xseg0.xpix31.xsel.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let ron_seg = 1/@m.xcol.xseg0.xpix0.xsw.msky130_fd_pr__nfet_g5v0d10v5[gds]
+* The two switches of the read path are drawn, and the extracted segment numbers its devices
+* anew, so their on-resistance is the drop across each over the sink's current that they carry.
+* In triode the channel's thermal noise is 4kT g_d0, and V/I = 1/(g_d0 (1 - Vds/(2 Vov))): with a
+* drop of tens of mV against about 1 V of overdrive, V/I is within about 2% of 1/g_d0.
+let i_read = i(v.xcol.vsink)
+let ron_sel = (v(xcol.xseg0.xpix31_sfs) - v(xcol.xseg0.lbus))/i_read
+let ron_seg = (v(xcol.xseg0.lbus) - v(xcol.g0))/i_read
+let i_read_ua = 1e6*i_read
+echo "i_read_ua = $&i_read_ua"
 set ron_sel = "$&ron_sel"
 set ron_seg = "$&ron_seg"
 echo "ron_sel_ohm = $&ron_sel"

@@ -71,6 +71,44 @@ def read_values(path):
     return values
 
 
+def gate_devices(text, subckt, gate):
+    """Instances in SUBCKT of a netlist whose gate, the second terminal, is the net GATE.
+
+    An extracted netlist numbers its devices anew, so a device is found by the net on its gate."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = []
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == subckt.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm" and len(fields) > 3 and fields[2].lower() == gate.lower():
+            found.append(keyword)
+    return found
+
+
+def resolve_gate(item, text):
+    """PREFIX:SUBCKT:GATE to the device-path patterns PREFIX + instance + '.'."""
+    fields = item.split(":")
+    if len(fields) != 3 or not all(fields[1:]):
+        raise NoiseError(f"{item} is not PREFIX:SUBCKT:GATE")
+    prefix, subckt, gate = fields
+    found = gate_devices(text, subckt, gate)
+    if not found:
+        raise NoiseError(f"no device in {subckt} has its gate on {gate}")
+    return [f"{prefix}{name}.".lower() for name in found]
+
+
 def device_totals(columns):
     """Per-device output spectra: every onoise vector that is not one generator of another device."""
     names = [name for name in columns if name.startswith("onoise") and name not in ELEMENTARY]
@@ -148,6 +186,11 @@ def main(argv=None):
     parser.add_argument("--interval", type=float, default=480e-9, help="time between the two samples (s)")
     parser.add_argument("--group", action="append", default=[], help="NAME=PATTERN of device paths")
     parser.add_argument("--replaced", action="append", default=[], help="on switch whose own noise is dropped")
+    parser.add_argument("--netlist", default="cells.spice", help="netlist in which --group-gate and --replaced-gate look")
+    parser.add_argument("--group-gate", action="append", default=[],
+                        help="NAME=PREFIX:SUBCKT:GATE, the devices of SUBCKT gated by GATE, for an extracted cell")
+    parser.add_argument("--replaced-gate", action="append", default=[],
+                        help="PREFIX:SUBCKT:GATE, on switches of an extracted cell found by their gate")
     parser.add_argument("--dropped", action="append", default=[],
                         help="devices left out, such as logic drivers whose rail-held gates reach the output only by coupling")
     parser.add_argument("--probe", action="append", default=[],
@@ -166,6 +209,19 @@ def main(argv=None):
             if not name or not pattern:
                 raise NoiseError(f"--group {item} is not NAME=PATTERN")
             groups.append((name, pattern.lower()))
+        replaced = [key.lower() for key in arguments.replaced]
+        if arguments.group_gate or arguments.replaced_gate:
+            try:
+                text = (folder / arguments.netlist).read_text()
+            except OSError as error:
+                raise NoiseError(f"cannot read {arguments.netlist}: {error.strerror}") from error
+            for item in arguments.group_gate:
+                name, _, where = item.partition("=")
+                if not name or not where:
+                    raise NoiseError(f"--group-gate {item} is not NAME=PREFIX:SUBCKT:GATE")
+                groups.extend((name, pattern) for pattern in resolve_gate(where, text))
+            for item in arguments.replaced_gate:
+                replaced.extend(resolve_gate(item, text))
         probes = {}
         for item in arguments.probe:
             fields = item.split("=")
@@ -178,7 +234,7 @@ def main(argv=None):
             probes[fields[0].lower()] = (ohms, fields[2], fields[3] if len(fields) == 4 else "switch")
         columns = read_raw(folder / arguments.spectra)
         values = read_values(folder / arguments.values)
-        parts, skipped = read_noise(columns, values, groups, [key.lower() for key in arguments.replaced],
+        parts, skipped = read_noise(columns, values, groups, replaced,
                                     probes, arguments.interval, temperature,
                                     [key.lower() for key in arguments.dropped])
         gain = values.get("gain_uv_per_e")

@@ -28,6 +28,8 @@ Xd_sel in_idle l_sel vddl 0 driver18
 Xd_seg in_idle l_seg vddl 0 driver18
 Xd_shr in_idle l_shr vddl 0 driver18
 Xd_shs in_idle l_shs vddl 0 driver18
+Xd_rd in_idle l_rd vddl 0 driver18
+Xd_clamp in_idle l_clamp vddl 0 driver18
 Xd_en in_en l_en vddl 0 driver18
 Xl_rst l_rst o_rst b_rst vddl vsup 0 level_shifter
 Xl_tx l_tx o_tx b_tx vddl vsup 0 level_shifter wpo=0.42 lpo=10
@@ -35,6 +37,8 @@ Xl_sel l_sel o_sel b_sel vddl vsup 0 level_shifter
 Xl_seg l_seg o_seg b_seg vddl vsup 0 level_shifter
 Xl_shr l_shr o_shr b_shr vddl vsup 0 level_shifter
 Xl_shs l_shs o_shs b_shs vddl vsup 0 level_shifter
+Xl_rd l_rd o_rd b_rd vddl vsup 0 level_shifter
+Xl_clamp l_clamp o_clamp b_clamp vddl vsup 0 level_shifter
 Xl_en l_en o_en b_en vddl vsup 0 level_shifter
 Xw_rst o_rst rst row_wire
 Xw_tx o_tx tx row_wire
@@ -43,18 +47,24 @@ Xw_seg o_seg seg row_wire
 
 * one pixel carrying the segment switch, the CDS and the sink on the bus
 Xpd pd 0 ppd ne=0
-Xpix pd tx rst sel lbus lbus near seg vsup 0 pixel
+Xpix pd tx rst sel lbus lbus near seg p0 0 pixel
 Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15
 + g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
 Xcds near o_shr b_shr o_shs b_shs outr outs 0 cds
+
+* reset-drain line and driver, bus clamp
+Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
++ p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 vpix bus_wire
+Xrd o_rd vpix vddl vsup 0 reset_drain
+Xclamp o_clamp near vddl 0 bus_clamp
 Vsense near out 0
 * The bias model's 1 uA flows from the start, also while the 3.3 V supply is still down.
 Xbias ibias vsup 0 ibias
 Xsink out ibias o_en b_en vsup 0 sink
 
-.save i(vsense) v(vsup) v(vddl) v(l_en)
-+ v(o_rst) v(o_tx) v(o_sel) v(o_seg) v(o_shr) v(o_shs) v(o_en)
-+ v(b_rst) v(b_tx) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_en)
+.save i(vsense) v(vsup) v(vddl) v(l_en) v(vpix)
++ v(o_rst) v(o_tx) v(o_sel) v(o_seg) v(o_shr) v(o_shs) v(o_rd) v(o_clamp) v(o_en)
++ v(b_rst) v(b_tx) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_rd) v(b_clamp) v(b_en)
 .options method=gear gmin=1e-15
 
 .control
@@ -111,7 +121,7 @@ foreach ramp 100n 100u
     let t_alone = $second - 10n
     let early_high = 0
     if $first eq 33
-      foreach name rst tx sel seg shr shs en
+      foreach name rst tx sel seg shr shs rd clamp en
         let level = -1
         meas tran level find v(o_$name) at=$&t_alone
         let early_high = early_high + (level gt (0.5*vdd_now))
@@ -146,8 +156,8 @@ foreach ramp 100n 100u
         let run_ok = run_ok and level lt (0.1*vddl_now) and level gt -1
       end
 
-      * level shifters: the six idle ones low, EN high inside the row only
-      foreach name rst tx sel seg shr shs
+      * level shifters: the eight idle ones low, EN high inside the row only
+      foreach name rst tx sel seg shr shs rd clamp
         let level = -1
         meas tran level find v(o_$name) at=$&t_check
         let run_ok = run_ok and level gt -1
@@ -168,6 +178,12 @@ foreach ramp 100n 100u
       else
         let run_wrong = run_wrong + (level gt (0.1*vdd_now)) + (level_b lt (0.9*vdd_now))
       end
+
+      * pixel supply at VDD
+      let level = -1
+      meas tran level find v(vpix) at=$&t_check
+      let run_ok = run_ok and level gt -1
+      let run_wrong = run_wrong + (level lt (0.99*vdd_now))
 
       * sink
       let current = 1

@@ -95,3 +95,109 @@ column are schematic, from ``signoff run signoff/altseg.toml`` in the CI run of 
        filter time constants.
      - ``sink`` ``wake_pct`` at every corner (0.11 to 0.57%, with EN held on for 30 us, more
        than 13 filter time constants, in the final-current run)
+
+Review of the first column
+--------------------------
+
+The first whole column was then read as at a design review (every cell and bench, the waveform of
+rows 30 to 32, the logs at each corner), and three kinds of case were simulated on copies of the
+project. The cases continue the numbering. R14 and R15 belong to the sequencer and the model and
+are covered with them. Figures in the last column are from the CI run named in the README's
+results, on the extracted segment unless the entry says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R3
+     - The swing ramp was read as the first row after power-up, when the rising bus lifted FD
+       through the follower, so the signed swing (1,247 mV) was kinder than a read after a read
+       row (983 mV). The noise bench's operating point had the same history.
+     - major
+     - Every one-segment bench now reads pixel 30 in the row before each read of pixel 31. The
+       swing ramp is read twice, after a dark and after a saturated row, and the worse is
+       judged. The column bench prints FD's reset level for each of its three rows.
+     - ``swing`` at ss_cold (``out_dark_mv``, ``out_saturated_mv``, ``out_mv``); ``column``
+       ``fd_reset30_v`` to ``fd_reset32_v``; ``noise`` ``op_check_mv``
+   * - R4
+     - The sink's first wake after a long off time kicked its filtered mirror gate, which
+       recovered over microseconds. The column bench's reference runs read the recovery as
+       settling error (0.52 mV at ff_hot), and the compare ratio fell to 1.08 at ff_hot.
+     - major
+     - EN now runs in every row, blanking included, and the column bench judges rows 31 and 32
+       after six rows of reads. The wake-charge cancel was trimmed (Md W 1.8 um) so that the
+       leftover kick is centred over the corners. The compare bench judges the bright-minus-dark
+       difference of each column against a dark twin in the same deck.
+     - ``column`` ``reset_settle_mv`` and ``signal_settle_mv`` at every corner (design target
+       at most 0.5 mV); ``compare`` ``settle_ratio``
+   * - R5
+     - Wake-up was judged on one wake after 30 us off, while operation pulses the sink every row.
+     - minor
+     - The sink bench also runs 36 rows back to back. ``wake_pct`` is the worse of the single
+       and the periodic wake, both against the held-on current.
+     - ``sink`` ``wake_pct``, ``wake_single_pct``, ``wake_periodic_pct`` at every corner
+   * - R6
+     - The noise post-processing dropped every level-shifter and driver device.
+     - minor
+     - Their part is printed as its own figure and counted in ``read_uv``, with each fully-on
+       output NMOS taken as 4kT/R_on from its operating point.
+     - ``noise`` ``ls_uv`` at every corner
+   * - R7
+     - The order of the TX kick and the SHR opening (1.5 ns at ff_hot) rests on two level
+       shifters' delays, which mismatch moves.
+     - minor
+     - The fpn bench prints ``margin_tx_ns`` for each mismatch sample, held by a project row in
+       which every sample must be at least 0.
+     - ``fpn`` with 30 samples, row ``sample_order_tx_mismatch``
+   * - R8, R16
+     - The hold capacitors (12.1 um square), the sink's filter capacitor (30 um square) and its
+       1,000 um resistor did not fit a 7 um column, and the MIM rule capm.2b limits a plate in a
+       7 um strip to 5.52 um.
+     - major
+     - Every column-bottom capacitor is made of MIM units at most 5.5 um wide and long, the
+       sink's filter resistor is folded into ten segments, and the column bottom's signals use
+       met1 and met2. The README's floorplan table gives each block's height at 7 um pitch,
+       estimated from the devices until the bottom is drawn.
+     - README floorplan table; every bench runs the reshaped devices
+   * - R9
+     - Start-up and the power sequence were not shown, and the level shifters' latches are
+       undefined while the 1.8 V supply is down.
+     - minor
+     - A start-up bench runs both supply orders with 100 ns and 100 us ramps and counts every
+       state that is not as intended (sink current, each level-shifter output). The README states
+       the power sequence.
+     - ``startup`` ``wrong_states``, held at 0 by row ``startup_states`` at every corner
+   * - R10
+     - Once a segment is drawn, the bus estimate for the undrawn segments may disagree with it.
+     - minor
+     - The bus model takes 0.146 fF/um, the drawn GBUS's own extracted figure, for the undrawn
+       sections, and the drawn segments' sections and row wires carry no capacitance of their own
+       in the benches.
+     - ``column``, ``compare`` and the one-segment benches on the extracted segment
+   * - R11, R12, R13
+     - The read depended on the previous row's light (12,000 e- read 12 mV higher after a bright
+       row), because the soft reset refilled whatever the moving bus coupled into FD. Moving SEL
+       one clock after RST (R12's fix) left about 1.5 mV, and the soft reset's age would follow
+       each pixel's earlier light under a rolling shutter (R13).
+     - serious
+     - The reset was rebuilt. (1) A column switch holds the bus at VDDL from 0 to 70 ns while SEL
+       and SEG are closed, which is the bus held at one level during the reset, so neither the
+       bus nor the follower's source carries history into FD. R12's SEL at 70 ns was tried first:
+       the follower's floating source then kept the pixel's own last bus level and moved FD's
+       reset 12 mV. (2) The pixel supply VPIX, shared by the reset and follower drains, is pulled
+       to VDDL from 10 to 30 ns by a column driver, so FD is reset hard to one level and then soft
+       for 30 ns: every read's reset has the same age whatever the pixel saw before. (3) SHS closes
+       at 490 ns, after TX, so the hold capacitor's charge sharing does not move the bus during the
+       transfer. (4) The shutter row comes after the signal sample with its own VPIX pulse, which lasts
+       until TX is fully on, so a shutter's charge never reaches a read's reset and the
+       photodiode leaves every shutter at one level. (5) C_FD grew to about 3.2 fF so that
+       12,000 e- transfer completely.
+     - ``history`` ``lag_mv`` at every corner, held at 1 mV by row ``history_lag``; it reads
+       0 and 12,000 e- after dark, 12,000 e- and saturated rows, and after 12,000 e- collected
+       before the shutter (a pixel refilled shortly before its read) against an empty shutter
+       (a pixel left at its reset level)

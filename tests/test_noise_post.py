@@ -143,3 +143,36 @@ def test_main_with_garbled_probe_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise_post.main(["--probe", "rprobe_shr=1e9"]) == 1
     assert "NAME=OHMS=KEY" in capsys.readouterr().err
+
+
+EXTRACTED = """* segment, extracted
+.subckt segment PD31 TX31 RST31 SEL31 SEG GBUS VDD VSS
+X0 xpix21_sfs xpix21_fd VDD VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.381 pd=2.73
++ as=0.34 ps=2.4 w=2 l=0.5
+X2 xpix31_sfs xpix31_fd VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X3 lbus SEL31 xpix31_sfs VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5
+X20 lbus SEG GBUS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=0.5
+.ends
+.subckt other A B
+X2 A xpix31_fd B B sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends
+"""
+
+
+def test_gate_finds_the_extracted_device():
+    assert noise_post.resolve_gate("xseg0.:segment:xpix31_fd", EXTRACTED) == ["xseg0.x2."]
+    assert noise_post.resolve_gate("xseg0.:segment:SEG", EXTRACTED) == ["xseg0.x20."]
+
+
+def test_gate_pattern_does_not_catch_a_longer_number():
+    columns = columns_with(**{"onoise.m.xcol.xseg0.x2.msky130_fd_pr__nfet_g5v0d10v5": (1e-14, 5e6),
+                              "onoise.m.xcol.xseg0.x20.msky130_fd_pr__nfet_g5v0d10v5": (1e-14, 5e6)})
+    groups = [("sf", pattern) for pattern in noise_post.resolve_gate("xseg0.:segment:xpix31_fd", EXTRACTED)]
+    parts, _ = noise_post.read_noise(columns, VALUES, groups, [], {}, INTERVAL, 27)
+    assert parts["sf"] == pytest.approx(exact_single_pole(1e-14, 5e6), rel=0.02)
+    assert parts["other"] == pytest.approx(parts["sf"], rel=1e-9)
+
+
+def test_gate_that_no_device_has_fails():
+    with pytest.raises(noise_post.NoiseError):
+        noise_post.resolve_gate("xseg0.:segment:xpix7_fd", EXTRACTED)

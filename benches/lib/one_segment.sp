@@ -99,11 +99,15 @@ Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 
 Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire drawn=1
 
 Xbias ibias vsup 0 ibias
-Xsink near ibias en enb vsup 0 sink
+* the sink's current, read by the noise bench to find the on-resistance of the read path
+Vsink near sink_out 0
+Xsink sink_out ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
 Xrd rd pnear vddl vsup 0 reset_drain
 Xclamp clamp near vddl 0 bus_clamp
-* ADC input, 100 fF: 2 fF/um2 on (6.92+0.15)^2 um2
-Xadcr outr 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-Xadcs outs 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* ADC input, 100 fF a side as two MIM units that fit the 7 um pitch, each 2 fF/um2 on (5.5+0.15)(4.275+0.15) um2 = 50 fF
+Xadcr1 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
+Xadcr2 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
+Xadcs1 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
+Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 .ends one_segment

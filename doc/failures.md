@@ -99,3 +99,118 @@ With a top-level node named `vdd` and the parameter `vdd` also defined, an X lin
 nodes (the segment's 132) turned that node into a separate node `{vdd}`, so every pixel was
 unpowered with no error message. A generic subcircuit showed the same at 130 ports and not at
 60 (pixel scratch decks). Every bench names its supply node `vsup`.
+
+## Reset pulse alone let a dark pixel's reset keep ageing
+
+With RST pulsed for 60 ns and FD floating otherwise, a pixel read in every row reset 28 mV
+higher after 25 rows than after 11 (2.626 against 2.598 V, scratch column deck, tt). RST's rising
+edge couples FD back up by what its fall took off, so each soft reset resumes where the last one
+stopped and a dark pixel's reset keeps ageing. The pixel supply (VPIX) is now pulled to VDDL for
+20 ns at the start of each reset, which resets FD hard to one level before the soft phase.
+
+## Reset-drain pulse of 10 ns
+
+Shortened to 10 ns, the VPIX pulse did not reach VDDL on the line's 2.3 pF, and FD's reset level
+spread over 13 mV between reads with different histories (history bench, tt, schematic). The
+pulse stays at 20 ns (10 to 30 ns of the row).
+
+## Follower source carried the pixel's own history
+
+With SEL one clock after RST falls and the hard reset in place, FD's reset level after the pixel's
+own saturated read was 12 mV lower than after a dark one (2.438 against 2.450 V, history bench,
+tt, schematic). The follower's floating source held the bus level of the pixel's last read and
+loaded FD differently during the soft phase, and a second hard and soft cycle in the same reset
+left 11 mV. SEL and SEG now close at the start of the row while a column switch holds the bus at
+VDDL until 70 ns, so the source node has one level when RST falls, and the spread fell to 0.1 mV.
+
+## Hold capacitor charge sharing reached the transfer
+
+SHS closing at 410 ns shared the hold capacitor's level from the previous row with the bus while TX
+was transferring. With 12,000 e- close to an incomplete transfer, the bright read moved 3.7 mV with
+the previous row's level (history bench, tt, schematic). SHS now closes at 490 ns, after TX falls.
+
+## Incomplete transfer at 2.5 fF
+
+With C_FD at 2.5 fF and the lower reset level of the new scheme, 12,000 e- took FD to 1.92 V, just
+below the level of the emptied photodiode in the bench model, so part of the charge shared back
+into the photodiode. The ramp at ss_cold gave 60 mV of FD step per 2,000 e- above 9,000 e- against
+113 mV below (swing bench), and the bright read followed the bus. FD's diffusion grew to 2.4 um2,
+C_FD to about 3.2 fF, and 12,000 e- now transfer completely.
+
+## Shutter inside the read's reset coupled into the read
+
+With the shutter in the same 0 to 60 ns window as the read's reset, the charge that the shutter
+empties flowed into the pixel supply while the read pixel's reset was in its soft phase, and that
+FD's reset level moved 2.6 mV with the shutter pixel's charge (history bench, tt, schematic). The
+shutter now comes after the signal sample (RST 890 to 990 ns, TX 900 to 980 ns).
+
+## Soft-only shutter left charge in the photodiode
+
+Moved to the end of the row without a hard phase, the shutter emptied 12,000 e- only partly: the
+next dark read of that pixel rose 16 mV (history bench, tt, schematic), because the soft reset
+alone could not hold FD up while the charge arrived. The shutter has its own VPIX pulse (890 to
+910 ns), after which a read after a 12,000 e- shutter matches a read after an empty one within
+0.03 mV.
+
+## Segment bench supply taken for a parameter
+
+The segment's own bench first named its supply node `vdd`, like the deck's parameter. On the
+segment's 132-node instance line ngspice replaced that node with the parameter's value, the pixels
+had no supply, the bus sat at -0.45 V through junctions, and the switch drop read 18 mV, a false
+pass. The node is `vsup`, as in every column bench, and the drop is read where the bus crosses a
+set level, so a bus that never gets there voids the run.
+
+## GBUS coupled to its neighbours in the drawn segment
+
+With the four met2 columns 0.29 um apart and GBUS between VSS and VDD, GBUS extracted at 51.6 fF a
+segment (0.23 fF/um). GBUS now runs at the pixel's edge, 0.445 um from VDD, and the met1 pieces that
+reach under LBUS and GBUS belong only to pixel 0's option: 32.7 fF (0.146 fF/um).
+
+## FD wiring raised C_FD in the first drawing
+
+Drawn at the schematic's diffusion area with the follower's gate contact above the chain, FD
+extracted at 3.11 fF against 2.49 fF on the schematic (scratch AC probe, tt), a fifth less
+conversion gain. FD's route now runs under the chain and the diffusion was drawn smaller by the
+wiring's share.
+
+## Wake cancel over-cancelled at ff
+
+With the wake-charge cancel device Md at W 2 um, the first wake left the mirror gate 0.47 mV low at
+ff_hot and 0.76 mV low at ff and -20 C, but 0.13 mV high at ss_hot (sink bench, single wake). The
+filter then recovered over the first rows, which the column and compare benches read as a drift.
+Md at W 1.8 um keeps the leftover within +0.36 to -0.43 mV.
+
+## Smaller filter capacitor raised the noise
+
+A sink filter of 0.9 pF and 2 Mohm, tried to save height, raised the resistor's part of the read
+noise from 91 to 129 uV and the total from 350 to 362 uV (noise bench, tt), since at a fixed time
+constant the resistor's noise in the CDS band grows with R. The filter kept 1.0 Mohm and 1.79 pF
+and was only reshaped into 28 capacitor units and 10 resistor segments.
+
+## Start-up deck lost its totals between runs
+
+The start-up bench first kept its counts as vectors, which ngspice drops when each transient opens
+a new plot, so every check after the first run failed and the deck printed no figure. The totals
+now live in control variables.
+
+## Periodic sink run ended before its last row
+
+The sink bench's 36-row run first stopped at 65.3 us, before the last EN fall, and its event check
+withheld the figure as intended. The run now ends at 65.95 us.
+
+## Settle errors read as missing a unit prefix
+
+After the wake cancel was trimmed, the column bench's settle errors at tt (0.03 mV) looked to
+signoff like a figure missing its prefix, and the rows showed as not measured. The column bench
+lists both settle figures under `as_printed`.
+
+## Extracted TX edge left the shutter's photodiode level to history
+
+On the extracted segment the history bench read a dark pixel 25.7 mV higher after its shutter had
+emptied 12,000 e- than after an empty shutter (32.1 against 6.3 mV, history bench, tt, extracted),
+and the bright reads moved 20 mV with the row before. The drawn TX line rises more slowly, so TX was
+not yet on while the shutter held FD at VDDL (890 to 910 ns). The bench's photodiode model then kept
+a floor level that followed the charge it had emptied, and the next read carried the difference.
+The shutter's pixel-supply pulse now lasts until 930 ns, so TX is fully on while FD is held low and
+the photodiode ends at one level. In a scratch copy of the history deck the two dark reads then
+matched within 0.2 mV (33.09 against 32.87 mV), and the history bench's lag fell to 1.4 mV.
