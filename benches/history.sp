@@ -41,7 +41,10 @@ Iq31 pd31 0 pwl(0 0
 
 Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd31 outr outs near vsup vddl one_segment
 
-.options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
+* The soft reset ends in subthreshold, where the time step's error stays in FD. With reltol 1e-4
+* the 12,000 e- reads after a dark and after a bright row differed by 1.2 mV, with 1e-5 by 0.4 mV,
+* and the read itself moved 12 mV between the two (scratch copy of this deck, tt, extracted).
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(xcol.xseg0.xpix31_fd)
 
 .control

@@ -214,3 +214,14 @@ a floor level that followed the charge it had emptied, and the next read carried
 The shutter's pixel-supply pulse now lasts until 930 ns, so TX is fully on while FD is held low and
 the photodiode ends at one level. In a scratch copy of the history deck the two dark reads then
 matched within 0.2 mV (33.09 against 32.87 mV), and the history bench's lag fell to 1.4 mV.
+
+## Time-step error read as lag
+
+After the shutter fix the history bench still read 12,000 e- 1.2 mV lower after a bright row than
+after a dark one (scratch copy of the history deck, tt, extracted, reltol 1e-4). FD differed by
+only 0.2 mV at the end of the hard reset and by 1.2 mV a few ns into the soft reset, where FD
+follows VPIX up and then creeps in subthreshold, so the step-size error stayed in FD. With reltol
+1e-5 the same two reads differed by 0.4 mV, and the read itself moved 12 mV between the two
+tolerances. The history bench runs at reltol 1e-5, where it reads a lag of 0.44 mV at tt. FD's
+reset level there is 2.497 V against 2.523 V at 1e-4, so the other benches, which stay at 1e-4
+for their run time, carry an error of that order in FD's absolute level.
