@@ -5,7 +5,7 @@ CONFIG := signoff/altseg.toml
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables column bench test signoff plots layout layout-plots clean
+.PHONY: all tables column bench test signoff plots layout layout-plots crossings clean
 
 all: tables
 
@@ -34,6 +34,9 @@ layout:
 
 layout-plots: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py
+
+crossings: layout
+	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -51,11 +51,14 @@ echo "fd_reset_v = $&fd_reset"
 * native reset as a delvto per instance (8.2 mV um over sqrt(W L) for nfet_g5v0d10v5); their voff,
 * nfactor and toxe mismatch terms are commented out there. The drawn pixel's devices use the same
 * subcircuits, but the extracted segment numbers them anew, so the draw is read on the CDS switches,
-* which stay on the schematic: 5.8 mV expected for W 4 L 0.5.
+* which stay on the schematic: 5.8 mV expected for W 4 L 0.5 each, and 8.2 mV for the difference of
+* the two, which sets their charge-injection mismatch and holds no corner shift.
 let shr_dvt_mv = 1000*@m.xcol.xcds.xsr.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 let shs_dvt_mv = 1000*@m.xcol.xcds.xss.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let cds_dvt_mv = shr_dvt_mv - shs_dvt_mv
 echo "shr_dvt_mv = $&shr_dvt_mv"
 echo "shs_dvt_mv = $&shs_dvt_mv"
+echo "cds_dvt_mv = $&cds_dvt_mv"
 rusage time
 .endc
 .end
