@@ -48,11 +48,11 @@ echo "fd_reset_v = $&fd_reset"
 
 * threshold shifts that the sample drew
 * The kit's combined models, which the sign-off simulates, draw mismatch of the 5 V devices and the
-* native reset as a delvto per instance (8.2 mV um over sqrt(W L) for nfet_g5v0d10v5); their voff,
-* nfactor and toxe mismatch terms are commented out there. The drawn pixel's devices use the same
-* subcircuits, but the extracted segment numbers them anew, so the draw is read on the CDS switches,
-* which stay on the schematic: 5.8 mV expected for W 4 L 0.5 each, and 8.2 mV for the difference of
-* the two, which sets their charge-injection mismatch and holds no corner shift.
+* native reset as a delvto per instance (8.2 mV um over sqrt(W L) for nfet_g5v0d10v5); they hold
+* no per-instance draw of voff or nfactor, and the one of toxe is commented out. The drawn pixel's
+* devices use the same subcircuits, but the extracted segment numbers them anew, so the draw is read
+* on the CDS switches, which stay on the schematic: 5.8 mV expected for W 4 L 0.5 each, and 8.2 mV
+* for the difference of the two, which sets their charge-injection mismatch and holds no corner shift.
 let shr_dvt_mv = 1000*@m.xcol.xcds.xsr.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 let shs_dvt_mv = 1000*@m.xcol.xcds.xss.msky130_fd_pr__nfet_g5v0d10v5[delvto]
 let cds_dvt_mv = shr_dvt_mv - shs_dvt_mv

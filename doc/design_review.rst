@@ -197,7 +197,8 @@ results, on the extracted segment unless the entry says schematic.
        until TX is fully on, so a shutter's charge never reaches a read's reset and the
        photodiode leaves every shutter at one level. (5) C_FD grew to about 3.2 fF so that
        12,000 e- transfer completely.
-     - ``history`` ``lag_mv`` at every corner, held at 1 mV by row ``history_lag``; it reads
+     - ``history`` ``lag_mv`` at every corner (0.17 to 0.44 mV), held at 1 mV by row
+       ``history_lag``; it reads
        0 and 12,000 e- after dark, 12,000 e- and saturated rows, and after 12,000 e- collected
        before the shutter (a pixel refilled shortly before its read) against an empty shutter
        (a pixel left at its reset level)

@@ -123,7 +123,7 @@ def plot(waves, png):
     bus.set_ylim(0, 2.45)
     bus.set_ylabel("V")
     bus.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=4, frameon=False, fontsize=8.5)
-    bus.set_title("column bench, tt, schematic", pad=22)
+    bus.set_title("column bench, tt, segment extracted", pad=22)
 
     # rows and their CDS readings
     for row, row_start in ROW_STARTS.items():

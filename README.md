@@ -10,91 +10,216 @@ column current sink is on only inside each row's read window.
 ```
  PD ─ 4T pixel ×31 ─┐ local bus                       global bus (7.17 mm)
  PD ─ 4T pixel+SEG ─┴──[SEG]──┬──── ... 31 off SEG switches ... ──┬── CDS S/H ── OUTR, OUTS ── ADC 100 fF
-                              │                                  └── cascoded sink (EN, filtered mirror gate)
- 1.8 V TX RST SEL SEG SHR SHS EN ── level shifters ── 3.3 V
+                              │                                  ├── cascoded sink (EN, filtered mirror gate)
+ pixel supply VPIX ───────────┴──────────────────────────────────┼── reset-drain driver (RD)
+                                                                  └── bus clamp to VDDL (CLAMP)
+ 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, on the kit's 5 V devices
-(nfet_g5v0d10v5, pfet_g5v0d10v5, the native nfet_05v0_nvt for reset) and cap_mim_m3_1. The
-sizes come from the gm/ID, capacitance and on-resistance tables that `make tables` builds from
-ngspice sweeps (`tools/tables.py`).
+(nfet_g5v0d10v5, pfet_g5v0d10v5, the native nfet_05v0_nvt) and cap_mim_m3_1. The sizes come from
+the gm/ID, capacitance and on-resistance tables that `make tables` builds from ngspice sweeps
+(`tools/tables.py`). The segment is also drawn (`layout/segment.py`), and every column bench
+simulates its extracted netlist.
 
 | block | file | what it is |
 |---|---|---|
 | pixel | `cells/pixel.spice` | TX, native reset, source follower, select, and the second switch |
-| segment | `cells/segment.spice` | 32 pixels on one local bus, pixel 0 with the segment switch |
+| segment | `cells/segment.spice`, `layout/segment.py` | 32 pixels on one local bus, pixel 0 with the segment switch |
 | sink | `cells/sink.spice` | cascoded 12:1 mirror of IBIAS, filtered mirror gate, cascode gated by EN |
-| cds | `cells/cds.spice` | two 300 fF MIM hold capacitors behind NMOS switches with half-size dummies |
+| cds | `cells/cds.spice` | two 300 fF hold capacitors of five MIM units each, NMOS switches with half-size dummies |
+| reset_drain | `cells/reset_drain.spice` | drives the pixel supply VPIX at VDD, or at VDDL for a hard reset |
+| bus_clamp | `cells/bus_clamp.spice` | holds the bus at VDDL while the read row resets |
 | level_shifter | `cells/level_shifter.spice` | 1.8 V to 3.3 V latch with inverter drivers; TX uses a slow pull-up |
 
 ## Results
 
-All figures are from the schematic (no layout yet), from `signoff run signoff/altseg.toml` in the CI run of
-2026-12-22 on a clean clone (`bash .ci/run`), whose table is `build/signoff/altseg/spec/values.csv`.
-The limits are the specification's.
+Every figure below is from the CI run of 2026-12-23 on a clean clone at commit dac42b8 (`bash .ci/run`,
+`signoff run signoff/altseg.toml` and `signoff run signoff/segment.toml`), whose tables are
+`build/signoff/altseg/spec/values.csv` and `build/signoff/segment/spec/values.csv`. In the column
+benches the segment is extracted (capacitance only) and the other blocks are schematics; the sink
+and start-up benches hold no drawn block and run on schematics. signoff's own table marks the
+column rows "schematic", because the blocks of the column bottom have no layout yet, and its notes
+list those blocks; each run's `cells.spice` holds the extracted segment. The limits are the
+specification's, and the rows under *project rows* are the project's own.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| bright minus dark read, 12,000 e- (mV) | at least 300 | 532.0 | 528.0 | 503.1 | 535.3 |
-| reset level error at its sample (mV) | at most 1 | 0.18 | 0.06 | 0.07 | 0.52 |
-| signal level error at its sample (mV) | at most 1 | 0.14 | 0.06 | 0.10 | 0.41 |
-| sink current error 100 ns after EN (%) | at most 2 | 0.35 | 0.11 | 0.15 | 0.57 |
-| linear CDS swing (mV) | at least 600 | | 1247 | | |
-| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 350 | 342 | 343 | 341 |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.82 | | | |
-| power per column, level shifters included (uW) | at most 70 | 46.4 | | | |
-| disabled sink current (nA) | at most 10 | | | | 0.31 |
-| input-referred noise (e- rms, stretch) | at most 20 | 9.2 | 8.4 | 10.2 | 11.0 |
-| conventional over segmented settling time (stretch) | at least 1.5 | 1.70 | 1.77 | 1.73 | 1.08, missed |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | view |
+|---|---|---|---|---|---|---|
+| bright minus dark read, 12,000 e- (mV) | at least 300 | 420.5 | 391.3 | 390.0 | 470.1 | segment extracted |
+| reset level error at its sample (mV) | at most 1 | 0.09 | 0.09 | 0.04 | 0.01 | segment extracted |
+| signal level error at its sample (mV) | at most 1 | 0.04 | 0.04 | 0.01 | 0.06 | segment extracted |
+| sink current error 100 ns after EN, worse of single and periodic wake (%) | at most 2 | 0.04 | 0.24 | 0.42 | 0.16 | schematic |
+| linear CDS swing, worse of dark and saturated row before (mV) | at least 600 |  | 739.7 |  |  | segment extracted |
+| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 384 | 350 | 372 | 419 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.29 | | | | segment extracted |
+| power per column, level shifters included (uW) | at most 70 | 61.1 |  |  |  | segment extracted |
+| disabled sink current (nA) | at most 10 |  |  |  | 0.44 | schematic |
+| input-referred noise (e- rms, stretch) | at most 20 | 11.4 | 11.6 | 12.4 | 12.1 | segment extracted |
+| *project rows* | | | | | | |
+| lag: same charge after other histories (mV) | at most 1 | 0.44 | 0.41 | 0.17 | 0.20 | segment extracted |
+| CDS step on which signal settling is judged (mV) | at least 600 | 628 | 622 | 620 | 627 | segment extracted |
+| TX starts after SHR opens (ns) | at least 0 | 1.84 | 2.06 | 2.60 | 1.63 | segment extracted |
+| EN starts to fall after SHS opens (ns) | at least 0 | 9.83 | 9.85 | 9.78 | 9.84 | segment extracted |
+| noise operating point against the transient (mV) | at most 10 | 5.0 | 4.4 | 5.1 | 6.0 | segment extracted |
+| wrong states at start-up | 0 | 0 | 0 | 0 | 0 | schematic |
+| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 1.76 | 1.98 | | 1.56 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | | 0.45 | | 0.27 | segment extracted |
+| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 8.76 | | | | segment extracted |
+| conventional over segmented settling time (stretch) | at least 1.5 | 1.76 | 1.74 | 1.71 | 1.72 | segment extracted |
+| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | 39.5 | 35.5 | | 44.7 | segment extracted |
 
-At ss_cold the first operating point of the column, compare and noise transients (all supplies
-at 0 V before the ramp) converges only through ngspice's transient fallback, which signoff notes.
-The ramp then sets every node, and the noise deck's own operating point at the signal phase is
-checked against the transient (5.6 to 7.3 mV against the project's 10 mV row).
+The mismatch runs draw each device's threshold shift as a delvto per instance, which is how the
+kit's combined models carry the mismatch of nfet_g5v0d10v5 and the native device. Their subcircuits
+there hold no per-instance draw of voff or nfactor, and the one of toxe is commented out. The extracted pixel devices use the same
+subcircuits. The offset bench prints the draw of the two CDS switches, and the spread of their
+difference over the 30 samples (8.8 mV at tt, 8.2 mV expected) shows that the run moves them.
 
-The stretch comparison misses at ff_hot. There both columns settle slowly into the 1 mV band
-(409 ns segmented, 441 ns conventional, from TX falling, in the compare bench, which keeps SHS
-closed for 2 us), while the column bench's own reference runs put the signal error at its
-sample at 0.41 mV. The slow part at ff_hot has not been traced yet. Everything that is not met
-or not built yet is listed in `signoff/pending`, which CI prints.
-
-The column bench also prints the bus level after RST falls at the far segment (1.36 V at tt),
-the two sample-order margins (TX starts 1.5 to 2.4 ns after SHR opens, EN starts to fall 9.8 ns
-after SHS opens) and the step on which signal settling is judged (611 to 621 mV). The waveform
-of rows 30 to 32 at tt is in `doc/column_rows.png`, made by `tools/plot_column.py` from the
-column deck of that CI run.
+The dark read sits 30 mV above zero at tt. It comes from TX's pulse, which leaves its channel
+charge on FD as it turns off, and in the bench's photodiode model from the emptied photodiode's
+floor charge. Both are the same in every row, and the CDS output's range is counted from the dark
+read. The column bench also prints FD's reset level in each of its three rows (2.521 to 2.522 V at
+tt), the bus level after the reset at the far and the near end, and the step on which signal
+settling is judged. The waveform of rows 30 to 32 at tt is in `doc/column_rows.png`, made by
+`tools/plot_column.py` from the column deck of that CI run, with the segment extracted.
 
 ![column rows 30 to 32 at tt](doc/column_rows.png)
 
+At ss_cold and in some benches at every corner the first operating point (all supplies at 0 V
+before the ramp) converges only through ngspice's transient fallback, which signoff notes. The
+ramp then sets every node, and the noise deck's own operating point at the signal phase is
+checked against the transient (row `noise_operating_point`). Everything that is not met or not
+built yet is listed in `signoff/pending`, which CI prints.
+
+## Row timeline
+
+A row is 100 clocks of 10 ns. The reset is hard, then soft: the pixel supply VPIX, which feeds
+both the reset and the follower drains, is pulled to VDDL for 20 ns while RST is high, so FD
+starts its soft reset from one level whatever the pixel saw before. The bus is clamped to VDDL
+through the reset, so neither the bus nor the follower's source carries the last row into FD.
+The shutter of the row an exposure ahead comes after the signal sample, with its own VPIX pulse
+that lasts until TX is fully on. Times are from the start of the row, in ns, and each signal is
+high over its interval.
+
+| signal | rows | high |
+|---|---|---|
+| SEL, SEG | read row, its segment | 0 to 1000 |
+| CLAMP | column | 0 to 70 |
+| RST | read row | 0 to 60 |
+| RD (VPIX at VDDL) | column | 10 to 30, and 890 to 930 for the shutter |
+| SHR | column | 0 to 400 |
+| TX | read row | 400 to 480 |
+| SHS | column | 490 to 880 |
+| EN | column | 0 to 890 |
+| RST | shutter row | 890 to 990 |
+| TX | shutter row | 900 to 980 |
+
+RST, TX and SEL of every unaddressed row stay low. A pixel integrates from the end of its shutter to
+its read's TX, so in the benches each read's charge arrives 150 to 250 ns into its read row.
+
+## Power sequence
+
+Either supply may come up first, with ramps from 100 ns to 100 us. The 1.8 V inputs must sit at
+their idle levels (all low) until both supplies are up. With 3.3 V first, every level-shifter
+output stays low while 1.8 V is still down. Once both supplies are up, every level-shifter output
+follows its input and the sink is off, or on within 2% of its held-on current when EN is high.
+The `startup` bench runs both orders with both ramps and counts every state that is not as
+intended (0 at every corner, row `startup_states`).
+
+## Drawn segment
+
+`make layout` runs `layout/segment.py` (gdstk), which draws the pixel once and places it 32 times
+at 7 um pitch by translation alone, and writes `build/gds/segment.gds`. The second switch is drawn
+alike in every pixel. Pixel 0 wires it from LBUS to GBUS under SEG, and pixels 1 to 31 tie its
+terminals to VSS in metal. GBUS and VPIX run up the column on met2, the row lines cross each pixel
+on met3, and every pixel has its substrate tap. The photodiode's area (4.6 by 3.3 um) is kept free
+of devices and wires and marked, which gives a fill factor of 31%. `signoff/segment.toml` runs
+DRC in KLayout and Magic, LVS against `cells/segment.spice`, and extraction of capacitance, and
+judges the drop across SEL and SEG at 12 uA on the extracted segment at tt and two extremes. The
+photodiode itself is not drawn: the transfer gate's source is a contacted diffusion that carries
+the PD label, so the extracted PD node has a 0.29 um2 junction that a pinned photodiode would not
+have.
+
+| extracted net | capacitance |
+|---|---|
+| GBUS through one segment | 32.7 fF (0.146 fF/um) |
+| LBUS | 53.9 fF |
+
+The bus model takes the drawn GBUS's 0.146 fF/um for the 30 undrawn segments, and the sections
+and row wires that the drawn segments hold carry no capacitance of their own in the benches.
+`tools/plot_layout.py` makes the two pictures from the GDS (`make layout-plots`).
+
+![the drawn segment](doc/segment_layout.png)
+
+![one pixel, enlarged](doc/pixel_layout.png)
+
+## Floorplan of the column bottom
+
+The sink, the CDS, the ADC load, the reset-drain driver and the bus clamp sit below the array in a
+strip as wide as one pixel (7 um). Every device there is shaped to fit that width, and the blocks
+are stacked along the column. The heights are estimates from the netlists until the bottom is
+drawn. Each MIM unit is at most 5.5 um wide and long, so its bottom plate keeps 1.2 um from the
+next column's, and along the strip a unit takes its length plus 1.48 um. The signals run on met1
+and met2, with no met3 beside the plates. A transistor finger takes its gate length plus one
+contacted diffusion strip of about 0.4 um, and each group of devices adds about 1.5 um for its
+tap and spacing.
+
+| block | devices | arithmetic | height (um) |
+|---|---|---|---|
+| CDS | 10 MIM units 5.5 x 5.16 (60 fF each, 300 fF a side), two switches W 4 with their W 2 dummies | 10 x (5.16 + 1.48) = 66.4 for the capacitors; each switch and its dummy share one diffusion, 2.0 a side, with a tap 5.5 | 72 |
+| ADC load | 4 MIM units 5.5 x 4.275 (50 fF each, 100 fF a side) | 4 x (4.275 + 1.48) | 23 |
+| sink | 28 MIM units 5.5 x 5.5 (Cf), Rf and Rb as 10 side-by-side segments each, M1 as two columns of 6 fingers, M2 as 10 fingers of W 4.8, eight small devices | Cf 28 x 6.98 = 195.4, Rf 105, Rb 19, M1 8.6, M2 14.2, small devices 9.2, taps 4.5 | 356 |
+| reset-drain driver | PMOS W 6 L 0.5 as 2 fingers, native NMOS W 8 L 0.9 as 2 fingers | 2.0 plus 0.7 of n-well enclosure, 2.8 plus 1.0 of native implant enclosure, 1.3 from the n-well to the NMOS, tap 1.5 | 9.5 |
+| bus clamp | NMOS W 12 L 0.5 as 3 fingers | 3 x 0.5 + 2 x 0.4 + 0.6, tap 1.5 | 4.5 |
+| total | | | 465 |
+
+The level shifters are not in the strip. Those of the row lines belong with the row drivers at
+the side of the array, and the column phases (SHR, SHS, EN, RD, CLAMP) are common to every
+column. The sink is the tallest block, and its filter capacitor alone takes 195 um. MIM
+capacitors lie between met3 and met4, so Cf, whose bottom plate is VSS, can be placed over the
+sink's own transistors and resistors when the bottom is drawn, which would bring the sink down to
+about 200 um. The table does not count on that overlap.
+
 ## Running it
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and
-`signoff`, the sign-off command installed on this machine. Only a run of `signoff` whose last
-line is SIGNOFF PASS is signed off; until the parts in `signoff/pending` are built, a whole run
-ends SIGNOFF OPEN at best.
+The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3
+with pytest and gdstk, and `signoff`, the sign-off command installed on this machine. Only a run
+of `signoff` whose last line is SIGNOFF PASS is signed off; until the parts in `signoff/pending`
+are built, a run of `signoff/altseg.toml` ends SIGNOFF OPEN at best.
 
 On a fresh clone:
 
 ```
+make layout      # draws the segment into build/gds/segment.gds
 make column      # builds the tables and runs the column read at typical, printing the bright and dark read
 make test        # the project's own tests (pytest)
 ```
 
-`bash .ci/run` is what CI runs: it installs pytest, builds the tables, prints the pending list,
-runs `signoff run` on every configuration in `signoff/`, and runs `make test`. One bench at one
-corner is `make bench BENCH=noise CORNER=ss_hot`.
+`bash .ci/run` is what CI runs: it installs the pinned Python packages, builds the tables and the
+layout, prints the pending list, runs `signoff run` on every configuration in `signoff/`, and runs
+`make test`. In the run named under Results it took 51 minutes on 8 cores and 357 CPU-minutes,
+most of them in the column bench, the 90 offset samples and the history bench. One bench at one
+corner is `make bench BENCH=noise CORNER=ss_hot`. `make crossings`
+runs the sink, start-up and offset benches at the supply, temperature and passive crossings beyond
+the lock's corners, outside CI; its figures are in `doc/crossings.md`.
 
 ## Benches
 
 | bench | deck | what it judges |
 |---|---|---|
-| column | `benches/column.sp` | dark row 30, bright row 31 on segment 0, dark row 32 on segment 1; read, settling against per-sample reference runs, power, margins |
-| sink | `benches/sink.sp` | wake-up against a run with EN on for more than ten filter time constants, and leakage |
-| noise | `benches/noise.sp` | .noise at the signal phase with FD held at its transient level, CDS weighting, kT/C; parts printed apart |
-| fpn | `benches/fpn.sp` | one dark row, 30 fixed-seed mismatch samples |
-| swing | `benches/swing.py` | charge ramp at ss_cold on segment 0; the output where the gain from FD falls 10% |
-| compare | `benches/compare.sp` | the same read on a conventional column with 992 lumped select switches |
+| column | `benches/column.sp` | dark row 30, bright row 31 on segment 0, dark row 32 on segment 1, after six rows of reads; read, settling against per-sample reference runs, power, sample-order margins, FD's reset level of each row |
+| history | `benches/history.sp` | 0 and 12,000 e- read after dark, 12,000 e- and saturated rows, and after a full or an empty shutter; the largest difference is `lag_mv` |
+| sink | `benches/sink.sp` | wake-up against a run with EN held on, one wake after a long off time and 36 rows back to back, and leakage |
+| startup | `benches/startup.sp` | both supply orders with 100 ns and 100 us ramps; wrong states of the sink and of every level shifter |
+| noise | `benches/noise.sp` | .noise at the signal phase of a row after a read row, FD held at its transient level, CDS weighting, kT/C; parts printed apart, level shifters included |
+| fpn | `benches/fpn.sp` | one dark row, 30 fixed-seed mismatch samples; offset, TX margin of each sample, and the threshold draw of the CDS switches |
+| swing | `benches/swing.py` | charge ramp at ss_cold after a dark and after a saturated row; the output where the gain from FD falls 10% |
+| compare | `benches/compare.sp` | the bright-minus-dark read on a conventional column with 992 lumped select switches, each column with a dark twin |
+| segment_drop | `benches/segment_drop.sp` | the drop across SEL and SEG at 12 uA, in `signoff/segment.toml` |
 
 The measurements the project writes itself are `benches/settle_time.py`, `benches/noise_post.py`
-and the search in `benches/swing.py`, each with tests in `tests/`. The design review of the plan
-and the cases found since are in `doc/design_review.rst`.
+and the search in `benches/swing.py`, each with tests in `tests/`. Two planted faults are run by
+`signoff run`: `tests/faults/wake_cancel_on_en.patch` (the sink's wake-charge cancel device with
+its terminals on EN instead of ENB, caught by `sink_wakeup`) and `tests/faults/dummy_switch_to_gbus.patch` (one dummy
+switch tied to GBUS in the layout, refused by LVS). The design review of the plan and the cases
+found since are in `doc/design_review.rst`, and the design failures met on the way are in
+`doc/failures.md`.
