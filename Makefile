@@ -14,10 +14,10 @@ tables: build/tables/switch_ron.csv
 build/tables/switch_ron.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --out build/tables
 
-column: tables
+column: tables layout
 	$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER)
 
-bench: tables
+bench: tables layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:

@@ -190,17 +190,18 @@ On a fresh clone:
 
 ```
 make layout      # draws the segment into build/gds/segment.gds
-make column      # builds the tables and runs the column read at typical, printing the bright and dark read
+make column      # builds the tables and the layout, and runs the column read at typical
 make test        # the project's own tests (pytest)
 ```
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages, builds the tables and the
 layout, prints the pending list, runs `signoff run` on every configuration in `signoff/`, and runs
 `make test`. In the run named under Results it took 51 minutes on 8 cores and 357 CPU-minutes,
-most of them in the column bench, the 90 offset samples and the history bench. One bench at one
-corner is `make bench BENCH=noise CORNER=ss_hot`. `make crossings`
-runs the sink, start-up and offset benches at the supply, temperature and passive crossings beyond
-the lock's corners, outside CI; its figures are in `doc/crossings.md`.
+above the project's aim of 30 minutes and about 60 CPU-minutes. Most of it goes to the column
+bench (six 27 us transients a corner), the 90 offset samples and the history bench at reltol 1e-5.
+One bench at one corner is `make bench BENCH=noise CORNER=ss_hot`. `make crossings` runs the
+sink, start-up and offset benches at the supply, temperature and passive crossings beyond the
+lock's corners, outside CI; its figures are in `doc/crossings.md`.
 
 ## Benches
 
@@ -219,7 +220,8 @@ the lock's corners, outside CI; its figures are in `doc/crossings.md`.
 The measurements the project writes itself are `benches/settle_time.py`, `benches/noise_post.py`
 and the search in `benches/swing.py`, each with tests in `tests/`. Two planted faults are run by
 `signoff run`: `tests/faults/wake_cancel_on_en.patch` (the sink's wake-charge cancel device with
-its terminals on EN instead of ENB, caught by `sink_wakeup`) and `tests/faults/dummy_switch_to_gbus.patch` (one dummy
-switch tied to GBUS in the layout, refused by LVS). The design review of the plan and the cases
+its terminals on EN instead of ENB, caught by `sink_wakeup`) and
+`tests/faults/dummy_switch_to_gbus.patch` (one dummy switch tied to GBUS in the layout, refused by
+LVS). The design review of the plan and the cases
 found since are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.md`.
