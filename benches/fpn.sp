@@ -9,8 +9,10 @@ altseg column offset: one dark row on segment 0, for the fixed-seed mismatch run
 .include $ROOT/benches/lib/one_segment.sp
 .include $ROOT/benches/lib/row_phases.sp
 
-* Rows start 9.4 us after the supply ramp, about five mirror-filter time constants. Against a
-* 21.4 us start the offset of each of 8 samples moved at most 0.07 mV at tt and 0.18 mV at ss_cold.
+* Rows start 9.4 us after the supply ramp, about five mirror-filter time constants. In scratch runs
+* of an earlier version of this deck, a 21.4 us start moved the offset of each of 8 samples by at
+* most 0.07 mV at tt and 0.18 mV at ss_cold. Against a 3.4 us start the nominal offset of the
+* current deck moves 1.0 mV at ss_cold (27.6 against 28.6 mV, signoff sim, extracted).
 .param t0=12.4u pairs=2
 .csparam supply={vdd}
 .csparam start={t0}

@@ -132,17 +132,21 @@ at 7 um pitch by translation alone, and writes `build/gds/segment.gds`. The seco
 alike in every pixel. Pixel 0 wires it from LBUS to GBUS under SEG, and pixels 1 to 31 tie its
 terminals to VSS in metal. GBUS and VPIX run up the column on met2, the row lines cross each pixel
 on met3, and every pixel has its substrate tap. The photodiode's area (4.6 by 3.3 um) is kept free
-of devices and wires and marked, which gives a fill factor of 31%. `signoff/segment.toml` runs
+of devices and wires and marked, which gives a fill factor of 31% (printed by `make layout`). `signoff/segment.toml` runs
 DRC in KLayout and Magic, LVS against `cells/segment.spice`, and extraction of capacitance, and
 judges the drop across SEL and SEG at 12 uA on the extracted segment at tt and two extremes. The
 photodiode itself is not drawn: the transfer gate's source is a contacted diffusion that carries
 the PD label, so the extracted PD node has a 0.29 um2 junction that a pinned photodiode would not
 have.
 
-| extracted net | capacitance |
+| extracted net | wiring capacitance |
 |---|---|
 | GBUS through one segment | 32.7 fF (0.146 fF/um) |
 | LBUS | 53.9 fF |
+
+The two figures are the sums of the wiring capacitors on each net in the extracted netlist of a
+`signoff run signoff/segment.toml` of 2026-12-23 on the committed layout script, which the CI run
+did not change; the devices' junctions are not included.
 
 The bus model takes the drawn GBUS's 0.146 fF/um for the 30 undrawn segments, and the sections
 and row wires that the drawn segments hold carry no capacitance of their own in the benches.

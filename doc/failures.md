@@ -224,4 +224,33 @@ follows VPIX up and then creeps in subthreshold, so the step-size error stayed i
 1e-5 the same two reads differed by 0.4 mV, and the read itself moved 12 mV between the two
 tolerances. The history bench runs at reltol 1e-5, where it reads a lag of 0.44 mV at tt. FD's
 reset level there is 2.497 V against 2.523 V at 1e-4, so the other benches, which stay at 1e-4
-for their run time, carry an error of that order in FD's absolute level.
+for their run time, carry an error of that order in FD's absolute level. Part of the remaining
+0.4 mV comes from FD's signal level at 12,000 e- (1.97 V on the extracted segment), which lies
+only 0.1 V above the emptied photodiode's level in the bench model, where it follows FD's reset
+level only in part: a 1.7 mV lower reset level gave a 0.3 mV lower signal level (scratch copy,
+tt, extracted, reltol 1e-4).
+
+## Noise and offset benches named devices that extraction renumbers
+
+With the segment extracted, the noise bench's probes of the select and segment switches
+(`@m...xpix31.xsel...[gds]`) and its noise groups by device path (`xpix31.xsf.`) found nothing,
+and the offset bench's threshold probes of the pixel's devices failed the same way (noise bench,
+tt, extracted). The switches' on-resistance is now their drop over the sink's current through a
+0 V source in the sink's lead, the noise post-processing finds the follower and both switches by
+the net on their gate in the run's netlist, and the offset bench reads the threshold draw on the
+CDS switches, which stay on the schematic. The first try also read the drop from nodes that the
+deck did not save, which ngspice reported as invalid; they are saved now.
+
+## Mismatch check on one switch missed in a short run
+
+The check that the mismatch run draws mismatch first read the SHR switch alone. Over seeds 1 to 10
+its draw spread 1.67 mV against 5.8 mV expected (make crossings, 10 samples), and over the 30 seeds
+of CI 4.53 mV against the bound of 4. The check now reads the difference of the SHR and SHS draws,
+8.2 mV expected, 8.76 mV over the 30 samples at tt (CI run named in the README).
+
+## Column and swing benches ran past their allowance in CI
+
+In the first CI run on a clean clone, with eight benches at once on eight cores, the column bench
+at tt and ss_cold and the swing bench at ss_cold ran past 30 minutes and gave no figures, so the
+sign-off failed. The column and swing benches now have 60 minutes and the compare and history
+benches 45, and the next clean-clone run took 51 minutes in all.
