@@ -5,7 +5,7 @@ CONFIG := signoff/altseg.toml
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables column bench test signoff plots layout layout-plots crossings clean
+.PHONY: all tables logic column bench test signoff plots layout layout-plots crossings datasheet clean
 
 all: tables
 
@@ -14,16 +14,27 @@ tables: build/tables/switch_ron.csv
 build/tables/switch_ron.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --out build/tables
 
-column: tables layout
+# the sequencer and decoder as a Verilator library for the column bench's d_cosim instance
+LOGIC_SOURCES := benches/lib/column_logic.v rtl/row_sequencer.sv rtl/row_decoder.sv
+
+logic: build/logic/column_logic.so
+
+build/logic/column_logic.so: $(LOGIC_SOURCES)
+	rm -rf build/logic
+	mkdir -p build/logic
+	cd build/logic && ngspice -b vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat build/logic/vlnggen.log; exit 1; }
+
+column: tables layout logic
 	$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER)
 
-bench: tables layout
+bench: tables layout logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables layout
+signoff: tables layout logic
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
 plots:
@@ -37,6 +48,11 @@ layout-plots: layout
 
 crossings: layout
 	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
+
+# datasheet plots and results tables from the last signoff run of both configurations
+datasheet:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/altseg
+	$(PYTHON) tools/datasheet_table.py build/signoff/altseg build/signoff/segment
 
 clean:
 	rm -rf build

@@ -7,61 +7,65 @@ altseg column read: dark row 30, bright row 31 (segment 0), dark row 32 (segment
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/benches/lib/ibias.sp
 
-* row starts; every edge at or after tstretch moves by stretch (reference runs)
-.param t30=24.4u t31=25.4u t32=26.4u tshutter=23.4u
-.param tstretch=1 stretch=0
-.func at(t) {t + stretch*(t >= tstretch)}
+* row starts; t30 is the first clock of the start row
+.param t30=24.4u t31=25.4u t32=26.4u
 .param ne31=12000
+
+* reference runs stop the bench clock for 1 us from tpause, between two rising edges
+.param tpause=1
 
 * supplies ramp so that the level shifters settle
 Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
-* 1.8 V row and column phases, 1 ns edges
-* Rows 24 to 30 read pixel 30, so the sink's enable runs in every row and its mirror gate is at
-* its periodic level by the judged rows 31 and 32. Each shared phase is a pulse train for rows
-* 24 to 30 in series with the judged rows.
-Vrst30 in_rst30 0 pulse(0 {vdd_logic} 18.4u 1n 1n 59n 1u 7)
-Vtx30 in_tx30 0 pulse(0 {vdd_logic} 18.8u 1n 1n 79n 1u 7)
-Vsel30 in_sel30 0 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 7)
-Vseg0_rows in_seg0 seg0_warm pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
-Vseg0_warm seg0_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 7)
-Vshr_rows in_shr shr_warm pwl(0 0
-+ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+400n)} {vdd_logic} {at(t31+401n)} 0
-+ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+400n)} {vdd_logic} {at(t32+401n)} 0)
-Vshr_warm shr_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 399n 1u 7)
-Vshs_rows in_shs shs_warm pwl(0 0
-+ {at(t31+490n)} 0 {at(t31+491n)} {vdd_logic} {at(t31+880n)} {vdd_logic} {at(t31+881n)} 0
-+ {at(t32+490n)} 0 {at(t32+491n)} {vdd_logic} {at(t32+880n)} {vdd_logic} {at(t32+881n)} 0)
-Vshs_warm shs_warm 0 pulse(0 {vdd_logic} 18.89u 1n 1n 389n 1u 7)
-Ven_rows in_en en_warm pwl(0 0
-+ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+890n)} {vdd_logic} {at(t31+891n)} 0
-+ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+890n)} {vdd_logic} {at(t32+891n)} 0)
-Ven_warm en_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 889n 1u 7)
-Vrd_rows in_rd rd_warm pwl(0 0
-+ {at(t31+10n)} 0 {at(t31+11n)} {vdd_logic} {at(t31+30n)} {vdd_logic} {at(t31+31n)} 0
-+ {at(t31+890n)} 0 {at(t31+891n)} {vdd_logic} {at(t31+930n)} {vdd_logic} {at(t31+931n)} 0
-+ {at(t32+10n)} 0 {at(t32+11n)} {vdd_logic} {at(t32+30n)} {vdd_logic} {at(t32+31n)} 0
-+ {at(t32+890n)} 0 {at(t32+891n)} {vdd_logic} {at(t32+930n)} {vdd_logic} {at(t32+931n)} 0)
-Vrd_warm rd_warm rd_shutter pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 7)
-Vrd_shutter rd_shutter 0 pulse(0 {vdd_logic} 19.29u 1n 1n 39n 1u 7)
-Vclamp_rows in_clamp clamp_warm pwl(0 0
-+ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+70n)} {vdd_logic} {at(t31+71n)} 0
-+ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+70n)} {vdd_logic} {at(t32+71n)} 0)
-Vclamp_warm clamp_warm 0 pulse(0 {vdd_logic} 18.4u 1n 1n 69n 1u 7)
+* bench clock, 100 MHz with 0.2 ns edges, rising on every 10 ns from 100 ns before row 30, and
+* stopped for 1 us from tpause in the reference runs
+* The clock waits through the 24 us that the bias filter takes, because its edges force about 46
+* time steps a clock period. A clock in XSPICE logic (its oscillator, or a NAND ring) cost few
+* steps, but when the transient stepped back over a clock edge, d_cosim took the edge again and
+* the sequencer began row 32 a clock early; the sequencer takes its clock from this source
+* through a bridge, and every run checks its edges.
+Vclk_free clk_free 0 pulse(0 {vdd_logic} {t30-100n} 0.2n 0.2n 4.8n 10n)
+Vclk_gate clk_gate 0 pwl(0 1 {tpause} 1 {tpause+0.1n} 0 {tpause+1u} 0 {tpause+1u+0.1n} 1)
+Bclk clk 0 v=v(clk_free)*v(clk_gate)
 
-* judged rows; their pixels are shuttered at the end of row 29, after its signal sample
-Vrst31 in_rst31 0 pwl(0 0 {tshutter+890n} 0 {tshutter+891n} {vdd_logic} {tshutter+990n} {vdd_logic} {tshutter+991n} 0
-+ {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+60n)} {vdd_logic} {at(t31+61n)} 0)
-Vrst32 in_rst32 0 pwl(0 0 {tshutter+890n} 0 {tshutter+891n} {vdd_logic} {tshutter+990n} {vdd_logic} {tshutter+991n} 0
-+ {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+60n)} {vdd_logic} {at(t32+61n)} 0)
-Vtx31 in_tx31 0 pwl(0 0 {tshutter+900n} 0 {tshutter+901n} {vdd_logic} {tshutter+980n} {vdd_logic} {tshutter+981n} 0
-+ {at(t31+400n)} 0 {at(t31+401n)} {vdd_logic} {at(t31+480n)} {vdd_logic} {at(t31+481n)} 0)
-Vtx32 in_tx32 0 pwl(0 0 {tshutter+900n} 0 {tshutter+901n} {vdd_logic} {tshutter+980n} {vdd_logic} {tshutter+981n} 0
-+ {at(t32+400n)} 0 {at(t32+401n)} {vdd_logic} {at(t32+480n)} {vdd_logic} {at(t32+481n)} 0)
-Vsel31 in_sel31 0 pwl(0 0 {at(t31)} 0 {at(t31+1n)} {vdd_logic} {at(t31+1000n)} {vdd_logic} {at(t31+1001n)} 0)
-Vsel32 in_sel32 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
-Vseg1 in_seg1 0 pwl(0 0 {at(t32)} 0 {at(t32+1n)} {vdd_logic} {at(t32+1000n)} {vdd_logic} {at(t32+1001n)} 0)
+* Reset is released 5 ns before t30, so the edge at t30 begins row 30, which is read dark; rows 31
+* and 32 are judged. The exposure is one row, so each judged row is shuttered at the end of the
+* row before it.
+Vrst_n rst_n 0 pwl(0 0 {t30-5n} 0 {t30-4.9n} {vdd_logic})
+Vhi logic_hi 0 {vdd_logic}
+
+* sequencer and decoder, start row 30 and exposure 1 on the inputs, most significant bit first
+Aadc [clk rst_n
++ 0 0 0 0 0 logic_hi logic_hi logic_hi logic_hi 0
++ 0 0 0 0 0 0 0 0 0 logic_hi]
++ [d_clk d_rst_n d_start9 d_start8 d_start7 d_start6 d_start5 d_start4 d_start3 d_start2 d_start1 d_start0
++ d_exp9 d_exp8 d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0] logic_in
+.model logic_in adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p
+Alogic [d_clk d_rst_n d_start9 d_start8 d_start7 d_start6 d_start5 d_start4 d_start3 d_start2 d_start1 d_start0
++ d_exp9 d_exp8 d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0]
++ [d_rst30 d_rst31 d_rst32 d_tx30 d_tx31 d_tx32 d_sel30 d_sel31 d_sel32 d_seg0 d_seg1
++ d_shr d_shs d_en d_rd d_clamp] null column_logic
+.model column_logic d_cosim simulation="$ROOT/build/logic/column_logic.so" delay=1p
+Adac [d_rst30 d_rst31 d_rst32 d_tx30 d_tx31 d_tx32 d_sel30 d_sel31 d_sel32 d_seg0 d_seg1
++ d_shr d_shs d_en d_rd d_clamp]
++ [seq_rst30 in_rst31 in_rst32 seq_tx30 in_tx31 in_tx32 seq_sel30 in_sel31 in_sel32 seq_seg0 in_seg1
++ seq_shr seq_shs seq_en seq_rd seq_clamp] logic_out
+* 1 ns edges into the 1.8 V drivers, as the row drivers' inputs see them
+.model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
+
+* warm-up: rows 24 to 29 read pixel 30 from pulse trains in series with the sequencer's lines,
+* which are low until row 30, so the sink's enable runs in every row (R4) before the judged rows
+Vwarm_rst30 in_rst30 seq_rst30 pulse(0 {vdd_logic} 18.4u 1n 1n 59n 1u 6)
+Vwarm_tx30 in_tx30 seq_tx30 pulse(0 {vdd_logic} 18.8u 1n 1n 79n 1u 6)
+Vwarm_sel30 in_sel30 seq_sel30 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 6)
+Vwarm_seg0 in_seg0 seq_seg0 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 6)
+Vwarm_shr in_shr seq_shr pulse(0 {vdd_logic} 18.4u 1n 1n 399n 1u 6)
+Vwarm_shs in_shs seq_shs pulse(0 {vdd_logic} 18.89u 1n 1n 389n 1u 6)
+Vwarm_en in_en seq_en pulse(0 {vdd_logic} 18.4u 1n 1n 889n 1u 6)
+Vwarm_rd in_rd rd_shutter pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 6)
+Vwarm_rd_shutter rd_shutter seq_rd pulse(0 {vdd_logic} 19.29u 1n 1n 39n 1u 6)
+Vwarm_clamp in_clamp seq_clamp pulse(0 {vdd_logic} 18.4u 1n 1n 69n 1u 6)
 
 * unread rows: one reset after power-up, then FD floats as in the array
 Vrst_idle rst_idle_in 0 pwl(0 0 200n 0 201n {vdd} 260n {vdd} 261n 0)
@@ -114,9 +118,9 @@ Xw_sel32 w_sel32 sel32 row_wire c=0
 Xw_seg0 w_seg0 seg0 row_wire c=0
 Xw_seg1 w_seg1 seg1 row_wire c=0
 
-* photodiodes: row 31 integrates during row 30, after its shutter; idle pixels sit empty
+* photodiodes: row 31 collects 150 to 250 ns into its read row, after its shutter; idle pixels sit empty
 Xpd30 pd30 0 ppd ne=0
-Xpd31 pd31 0 ppd ne={ne31} tstart={t30+100n} tlen=100n
+Xpd31 pd31 0 ppd ne={ne31} tstart={t31+150n} tlen=100n
 Xpd32 pd32 0 ppd ne=0
 Xpdidle pdidle 0 ppd ne=0
 
@@ -210,12 +214,22 @@ Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
 + v(xseg0.xpix30_fd) v(xseg0.xpix31_fd) v(xseg1.xpix0_fd)
 + i(vsup) i(vddl) v(vsup) v(vddl)
++ v(in_rst30) v(in_rst31) v(in_rst32) v(in_tx30) v(in_tx31) v(in_tx32) v(in_shr) v(in_shs) v(in_en)
 
 .control
 set num_threads=1
+set edge_t30 = 24.4u
+set edge_errors_total = 0
+set edges_checked_total = 0
 
 * nominal read at 12,000 e-
 tran 0.5n 27.420u 0 10n
+meas tran logic_supply find v(vddl) at=20u
+let logichalf = logic_supply/2
+set edge_half = "$&logichalf"
+set edge_tstop = 27.420u
+set edge_tpause = 1
+source $ROOT/benches/lib/edge_check.ngs
 let cds = v(outr) - v(outs)
 meas tran cds30 find cds at=25.350u
 meas tran cds31 find cds at=26.350u
@@ -270,6 +284,9 @@ echo "settle_charge_e = $&ne_settle"
 alterparam ne31=$&ne_settle
 reset
 tran 0.5n 27.420u 0 10n
+set edge_tstop = 27.420u
+set edge_tpause = 1
+source $ROOT/benches/lib/edge_check.ngs
 let cds = v(outr) - v(outs)
 meas tran cds31 find cds at=26.350u
 meas tran cds32 find cds at=27.350u
@@ -284,26 +301,38 @@ set nominal_s31 = "$&nominal_s31"
 set nominal_r32 = "$&nominal_r32"
 set nominal_s32 = "$&nominal_s32"
 
-* references: the same read with one sample edge, and the edge sharing its instant, 1 us later
-alterparam stretch=1u
-alterparam tstretch=25.799u
+* references: the same read with the bench clock stopped for 1 us just before one sample edge,
+* so that edge and every later one come 1 us later
+alterparam tpause=25.799u
 reset
 tran 0.5n 26.840u 0 10n
+set edge_tstop = 26.840u
+set edge_tpause = 25.799u
+source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outr) at=26.820u
 set reference_r31 = "$&reference"
-alterparam tstretch=26.279u
+alterparam tpause=26.279u
 reset
 tran 0.5n 27.320u 0 10n
+set edge_tstop = 27.320u
+set edge_tpause = 26.279u
+source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outs) at=27.300u
 set reference_s31 = "$&reference"
-alterparam tstretch=26.799u
+alterparam tpause=26.799u
 reset
 tran 0.5n 27.840u 0 10n
+set edge_tstop = 27.840u
+set edge_tpause = 26.799u
+source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outr) at=27.820u
 set reference_r32 = "$&reference"
-alterparam tstretch=27.279u
+alterparam tpause=27.279u
 reset
 tran 0.5n 28.320u 0 10n
+set edge_tstop = 28.320u
+set edge_tpause = 27.279u
+source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outs) at=28.300u
 set reference_s32 = "$&reference"
 
@@ -316,5 +345,7 @@ let reset_settle_mv = 0.5*(error_r31 + error_r32 + abs(error_r31 - error_r32))
 let signal_settle_mv = 0.5*(error_s31 + error_s32 + abs(error_s31 - error_s32))
 echo "reset_settle_mv = $&reset_settle_mv"
 echo "signal_settle_mv = $&signal_settle_mv"
+echo "edges_checked = $edges_checked_total"
+echo "edge_errors = $edge_errors_total"
 .endc
 .end

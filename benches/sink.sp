@@ -39,6 +39,8 @@ Xsink out ibias en enb vsup 0 sink
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let v_half = vdd_now/2
 
 * single wake: EN low since the supply ramp, one row, then the bus at vdd for the leakage
@@ -60,6 +62,16 @@ if $single_ok
   set bus_ok = "$&bus_ok"
   set i_wake = "$&i_wake"
   set i_leak = "$&i_leak"
+
+  * datasheet record of the wake
+  setplot new
+  let time = tran1.t_rise - 100n + 1n*vector(981)
+  settype time time
+  setscale time
+  let i_sink = interpolate(tran1.vsense#branch)
+  let v_en = interpolate(tran1.en)
+  wrdata sink_wake.txt i_sink v_en
+  setplot tran1
 else
   set bus_ok = 0
 end
@@ -146,6 +158,18 @@ meas tran en_low min v(en) from=1u to=30u
 meas tran i_final find i(vsense) at=30u
 let held_ok = en_low gt (0.9*vdd_now) and i_final gt 1u
 set held_ok = "$&held_ok"
+
+* datasheet record of the held-on current
+if $held_ok
+  setplot new
+  let time = 29u + 1n*vector(1001)
+  settype time time
+  setscale time
+  let i_sink = interpolate(tran3.vsense#branch)
+  let v_en = interpolate(tran3.en)
+  wrdata sink_held.txt i_sink v_en
+  setplot tran3
+end
 
 if $single_ok and $bus_ok and $rows_ok and $held_ok
   let wake_single_pct = 100*abs($i_wake - i_final)/i_final

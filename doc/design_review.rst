@@ -202,3 +202,24 @@ results, on the extracted segment unless the entry says schematic.
        0 and 12,000 e- after dark, 12,000 e- and saturated rows, and after 12,000 e- collected
        before the shutter (a pixel refilled shortly before its read) against an empty shutter
        (a pixel left at its reset level)
+   * - R14
+     - Icarus under d_cosim runs once per ngspice process, so a column deck that runs its reads
+       and four reference runs after ``reset`` would sample nothing in the references and report
+       settle errors near 0 mV.
+     - serious
+     - The column deck takes the sequencer and decoder as a Verilator library, which runs again
+       after ``reset``. Every transient checks the RST, TX, SHR, SHS and EN edges that it should
+       contain against the row timeline; a missing edge voids the run and each edge more than
+       0.5 ns off counts in ``edge_errors``. The reference runs stop the bench clock for 1 us
+       instead of moving PWL edges.
+     - R14_COVER
+   * - R15
+     - The model's settling took the follower's conductance as gm + gmb, while FD floats during
+       settling and follows the source through Cgs, so the model would fall 17 to 23% short of
+       the transistors at ss_hot.
+     - major
+     - The model takes gm(1 - Cgs/C_FD) + gmb, with Cgs measured by AC on the pixel block so
+       that it holds the overlap, and C_FD from the same block at the corner. With the
+       operating point's intrinsic Cgs alone (about 1.25 fF against 1.95 fF) the model was about
+       15% fast in a scratch run of the model bench.
+     - R15_COVER

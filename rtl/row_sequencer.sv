@@ -1,0 +1,89 @@
+// Row sequencer of the column: a clock counter steps through the 100 clocks of a row, and the read
+// and shutter rows advance together at the end of every row, wrapping after row 1023. The start row
+// and the exposure are taken at every clock edge until the first row begins, so while rst_n is low,
+// and the first edge after rst_n rises begins the start row at clock 0. Every output is a flip-flop
+// that rst_n clears asynchronously, so a reset idles the row lines and the column phases at once.
+module row_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [9:0] start_row,
+    input  logic [9:0] exposure,
+    output logic [9:0] read_row,
+    output logic [9:0] shutter_row,
+    output logic       rst,
+    output logic       tx,
+    output logic       sel,
+    output logic       shutter_rst,
+    output logic       shutter_tx,
+    output logic       shr,
+    output logic       shs,
+    output logic       en,
+    output logic       rd,
+    output logic       clamp
+);
+
+    localparam logic [6:0] LAST_COUNT = 7'd99;
+
+    logic [9:0] start_held;
+    logic [9:0] exposure_held;
+    logic       running;
+    logic [6:0] count;
+    logic [6:0] next_count;
+
+    // start row and exposure, taken until the first row begins
+    always_ff @(posedge clk)
+        if (!running) begin
+            start_held    <= start_row;
+            exposure_held <= exposure;
+        end
+
+    assign next_count = (!running || count == LAST_COUNT) ? 7'd0 : count + 7'd1;
+
+    // clock and row counters
+    // rst_n has no synchroniser here, because the first edge after its release must begin the row.
+    // Its source must release it away from the rising edge of clk (it is timed as an input).
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            running     <= 1'b0;
+            count       <= 7'd0;
+            read_row    <= 10'd0;
+            shutter_row <= 10'd0;
+        end else begin
+            running <= 1'b1;
+            count   <= next_count;
+            if (!running) begin
+                read_row    <= start_held;
+                shutter_row <= start_held + exposure_held;
+            end else if (count == LAST_COUNT) begin
+                read_row    <= read_row + 10'd1;
+                shutter_row <= shutter_row + 10'd1;
+            end
+        end
+
+    // phases of the clock that the edge begins
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sel         <= 1'b0;
+            clamp       <= 1'b0;
+            rst         <= 1'b0;
+            rd          <= 1'b0;
+            shr         <= 1'b0;
+            tx          <= 1'b0;
+            shs         <= 1'b0;
+            en          <= 1'b0;
+            shutter_rst <= 1'b0;
+            shutter_tx  <= 1'b0;
+        end else begin
+            sel         <= 1'b1;
+            clamp       <= next_count <= 7'd6;
+            rst         <= next_count <= 7'd5;
+            rd          <= (next_count >= 7'd1 && next_count <= 7'd2) || (next_count >= 7'd89 && next_count <= 7'd92);
+            shr         <= next_count <= 7'd39;
+            tx          <= next_count >= 7'd40 && next_count <= 7'd47;
+            shs         <= next_count >= 7'd49 && next_count <= 7'd87;
+            en          <= next_count <= 7'd88;
+            shutter_rst <= next_count >= 7'd89 && next_count <= 7'd98;
+            shutter_tx  <= next_count >= 7'd90 && next_count <= 7'd97;
+        end
+
+endmodule

@@ -183,10 +183,66 @@ capacitors lie between met3 and met4, so Cf, whose bottom plate is VSS, can be p
 sink's own transistors and resistors when the bottom is drawn, which would bring the sink down to
 about 200 um. The table does not count on that overlap.
 
+## Row sequencer
+
+`rtl/row_sequencer.sv` counts the 100 clocks of a row and the 1,024 rows of a frame, and drives
+the read row, the shutter row an exposure ahead, and the phases of the row timeline from
+flip-flops. A reset clears every phase at once, the start row and the exposure are taken while it
+is held, and the first clock edge after its release begins the start row. `rtl/row_decoder.sv`
+turns the two addresses and the phases into row lines and the segment selects, with every
+unaddressed line low. The decoder belongs with the pitch-matched row drivers, so the flow takes
+the sequencer alone.
+
+The column bench runs both through d_cosim as a Verilator library (`make logic`), because Icarus
+under d_cosim runs only once per ngspice process and the deck runs six transients (R14). The
+sequencer starts at row 30 with an exposure of one row, so each judged row is shuttered at the
+end of the row before it. Rows 24 to 29 read pixel 30 from pulse trains in series with the
+sequencer's lines, which stay low while it is held in reset, so the sink wakes in every row before
+the judged ones. The bench clock is a NAND ring in XSPICE logic, and the reference runs stop it for
+1 us just before their sample edge. Every transient checks the RST, TX, SHR, SHS and EN edges that
+it should contain against the timeline (`edge_errors`, `edges_checked`).
+
+`flow/run.sh` runs the stock OpenROAD flow on sky130hd with the slow view at 1.60 V and 100 C and
+the fast view at 1.95 V and -40 C, both beyond the logic supply's 1.71 to 1.89 V and the
+temperature range, because the kit has no views at their ends, and with a 5% derate.
+
+FLOW_TABLE
+
+## Model
+
+The Python model in `model/` predicts the column's settling, the sink's wake-up, the read noise
+and the CDS transfer from block simulations that `benches/model.py` runs at the same corner. The
+same bench runs one transistor read, and the model's settling time must agree with it within 15%
+(row `model_settling`).
+
+Settling is slew at the sink current into the bus capacitance, then one Elmore time constant into
+the 1 mV band, handed over where the exponential's slope equals the slew rate. In the source
+resistance the follower counts as gm(1 - Cgs/C_FD) + gmb, because FD floats and follows the source
+through Cgs (R15), and SEL and SEG each count their own gm + gmb, since a switch conducts more as
+the bus falls. Capacitances come from AC test sources on the extracted segment and the column
+bottom, the follower's and the switches' parameters from operating points of the schematic pixel
+on the bus wire and the sink, and FD's charge-to-voltage curve from pixel 31 of the extracted
+segment reading 0 to 20,000 e-. The levels between which each step settles come from the
+transistor read, because FD floats and its reset level is not a model parameter. Wake-up is the
+kick that the sink block's own wake leaves on the mirror gate, carried back to the EN edge through
+the filter's time constant. Noise is the follower, sink and wire parts of a .noise run of the
+pixel block through the model's bus pole with the CDS weighting, SEL and SEG as 4kT R_on, and kT/C
+of the hold capacitors; the level shifters' part is not in the model.
+
+The judged row of the model's read holds its reset sample to 700 ns and SHS to 1.8 us, so both
+levels settle fully even in a faulty column, and its charge arrives during the hard reset, because
+a photodiode filling later couples into FD and moves the bus while the reset level settles. The
+model's own errors are taken at the timeline's sample instants and held at the specification's
+limits by project rows. The model's transfer loses about 40% of its gain above about 10,000 e-,
+where the photodiode keeps part of its charge during TX, so the stretch row `model_inl` is not met
+(listed in `signoff/pending`).
+
+MODEL_TABLE
+
 ## Running it
 
-The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3
-with pytest and gdstk, and `signoff`, the sign-off command installed on this machine. Only a run
+The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator, the stock OpenROAD
+flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest and gdstk, and `signoff`, the sign-off command installed on this machine. Only a run
 of `signoff` whose last line is SIGNOFF PASS is signed off; until the parts in `signoff/pending`
 are built, a run of `signoff/altseg.toml` ends SIGNOFF OPEN at best.
 
@@ -194,6 +250,7 @@ On a fresh clone:
 
 ```
 make layout      # draws the segment into build/gds/segment.gds
+make logic       # builds the sequencer and decoder for the column bench's d_cosim (Verilator)
 make column      # builds the tables and the layout, and runs the column read at typical
 make test        # the project's own tests (pytest)
 ```
@@ -211,7 +268,7 @@ lock's corners, outside CI; its figures are in `doc/crossings.md`.
 
 | bench | deck | what it judges |
 |---|---|---|
-| column | `benches/column.sp` | dark row 30, bright row 31 on segment 0, dark row 32 on segment 1, after six rows of reads; read, settling against per-sample reference runs, power, sample-order margins, FD's reset level of each row |
+| column | `benches/column.sp` | dark row 30, bright row 31 on segment 0, dark row 32 on segment 1, after six rows of reads, driven by the sequencer and decoder through d_cosim; read, settling against per-sample reference runs with the bench clock stopped, power, sample-order margins, FD's reset level of each row, and every run's logic edges |
 | history | `benches/history.sp` | 0 and 12,000 e- read after dark, 12,000 e- and saturated rows, and after a full or an empty shutter; the largest difference is `lag_mv` |
 | sink | `benches/sink.sp` | wake-up against a run with EN held on, one wake after a long off time and 36 rows back to back, and leakage |
 | startup | `benches/startup.sp` | both supply orders with 100 ns and 100 us ramps; wrong states of the sink and of every level shifter |
@@ -220,12 +277,18 @@ lock's corners, outside CI; its figures are in `doc/crossings.md`.
 | swing | `benches/swing.py` | charge ramp at ss_cold after a dark and after a saturated row; the output where the gain from FD falls 10% |
 | compare | `benches/compare.sp` | the bright-minus-dark read on a conventional column with 992 lumped select switches, each column with a dark twin |
 | segment_drop | `benches/segment_drop.sp` | the drop across SEL and SEG at 12 uA, in `signoff/segment.toml` |
+| model | `benches/model.py` | block simulations at the corner, the Python model, and a transistor read of 20,000 e- on segment 0; `settle_error_pct`, the model's own errors at both samples, its wake-up, INL and read noise |
+| sequencer | `benches/sequencer.py` | Verilator lint of both modules, the Icarus bench against a model of the row timeline over 3.2 frames at 1,024 rows, and the reset test; `failures`, `reset_unknowns` |
+| flow | `benches/flow.py` | the stock OpenROAD flow on the sequencer by `flow/run.sh`, slow and fast corners with a 5% derate; `route_violations`, `worst_slack_ns`, `area_um2`, `cell_count` |
 
 The measurements the project writes itself are `benches/settle_time.py`, `benches/noise_post.py`
-and the search in `benches/swing.py`, each with tests in `tests/`. Two planted faults are run by
+and the search in `benches/swing.py`, each with tests in `tests/`. Four planted faults are run by
 `signoff run`: `tests/faults/wake_cancel_on_en.patch` (the sink's wake-charge cancel device with
-its terminals on EN instead of ENB, caught by `sink_wakeup`) and
-`tests/faults/dummy_switch_to_gbus.patch` (one dummy switch tied to GBUS in the layout, refused by
-LVS). The design review of the plan and the cases
+its terminals on EN instead of ENB, caught by `sink_wakeup`),
+`tests/faults/sink_mirror_long.patch` (the sink's output mirror lengthened to L 4u without its
+diode, so the sink gives about a quarter of its current, caught by the model's
+`model_reset_settle`), `tests/faults/shs_falls_with_en.patch` (SHS held one clock longer, so it
+falls with EN, caught by `sequencer_bench`) and `tests/faults/dummy_switch_to_gbus.patch` (one
+dummy switch tied to GBUS in the layout, refused by LVS). The design review of the plan and the cases
 found since are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.md`.

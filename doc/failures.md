@@ -254,3 +254,56 @@ In the first CI run on a clean clone, with eight benches at once on eight cores,
 at tt and ss_cold and the swing bench at ss_cold ran past 30 minutes and gave no figures, so the
 sign-off failed. The column and swing benches now have 60 minutes and the compare and history
 benches 45, and the next clean-clone run took 51 minutes in all.
+
+## Bench clock edges doubled the column bench's run time
+
+The first column deck driven by the sequencer took its 100 MHz bench clock from a 1.8 V pulse
+source through an ADC bridge, running from time 0. Every clock edge is then a breakpoint of the
+transient, and the first transient of `signoff sim signoff/altseg.toml column --corner tt` was
+still running after 11 minutes, where all six transients of the deck with PWL phases had taken
+16. Started 100 ns before row 30, the same clock still raised each transient's time points from
+about 10,000 to 24,000 (about 46 a clock period) and the deck took 29.5 minutes at tt. A clock in XSPICE logic cut the time points (a deck of the logic and its bridges alone took
+4,016 time points with a gated digital clock, 10,461 with the pulse source and 3,473 with no
+clock), but it failed in the column. With XSPICE's oscillator (d_osc) and again with a NAND ring
+of 5 ns gates, row 32 began 10 ns early and the shutter RST of row 31 lasted 90 ns, and the
+deck's edge check counted 11 edges missed in the first transient. The log held 14 warnings from
+d_cosim that XSPICE's time was behind the co-simulator's: the transient stepped back over a clock
+edge and d_cosim fed it to the sequencer again, which counted it twice. The clock is again the
+pulse source through a bridge, from 100 ns before row 30, and every transient checks its edges.
+The column deck takes about twice its earlier time, and its allowance in `signoff/altseg.toml`
+grew from 60 to 90 minutes.
+
+## Judged rows read too soon after the sink's first wake
+
+With the sequencer starting at row 30 and nothing before it, the sink woke for the first time in
+row 30 and the judged rows 31 and 32 were its second and third wakes. The reference runs then read
+the filtered mirror gate's recovery as settling error, as in R4: 0.27, 0.15, 0.17 and 0.13 mV
+(r31, r32, s31, s32) at tt against at most 0.09 mV with six rows of reads before row 30 (column
+deck at tt, segment extracted). Rows 24 to 29 again read pixel 30, now from pulse trains in series
+with the sequencer's lines, which stay low until the sequencer's reset ends before row 30.
+
+## FD's reset level moved with the clock's time steps
+
+With the sequencer driving the column, FD's reset level came out about 30 mV lower in every row at
+tt (2.488 to 2.494 V against 2.521 to 2.522 V) and the 12,000 e- read 406.0 mV against 420.5 mV.
+The two decks' waveforms of row 30, written every 0.5 ns, agree to a few mV through the hard
+reset (1.814 and 1.818 V at 30 ns) and part during the soft reset, when FD rises in subthreshold
+through the native reset device (2.882 and 2.862 V at 60 ns), while every row line and the pixel
+supply agree within 5 mV. The sequencer's edges come 0.1 to 0.3 ns later than the PWL edges and
+the clock adds time steps, and the soft reset's end level is the same quantity that moved by
+about 25 mV between reltol 1e-4 and 1e-5 in the history bench. No circuit was changed. The column
+rows compare runs made on one time grid, and the read row holds with its margin.
+
+## Transfer loses gain above about 10,000 e-
+
+The model's CDS transfer, from pixel 31 of the extracted segment reading 0 to 20,000 e- in steps
+of 2,500 e-, loses about 40% of its gain above about 10,000 e- at tt, so the stretch row
+`model_inl` reads 11.3% at tt and 10.9 to 11.6% at the four corners over a 0 to 20,000 e- ramp
+(3.3 to 9.4% over 0 to 12,000 e-), against 0.5% (model bench, `signoff sim` at each corner). The
+column bench agrees: 12,000 e- read 406 mV and the 21,900 e- of its settling read 630 mV at tt.
+While TX is on, a bright FD falls below the level at which the bench's photodiode model is empty
+(about 2.35 V at tt in a scratch run of the model's block deck), so the photodiode keeps part of
+its charge until the next shutter empties it. The history bench cannot see that charge, because
+every read there follows a shutter. A larger FD swing needs a higher reset level or a smaller
+C_FD, which the headroom at ss_cold and the transfer of 12,000 e- (R11 to R13) set; the column was
+not changed in this issue, and the row stays unmet and listed in `signoff/pending`.

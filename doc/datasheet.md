@@ -1,0 +1,298 @@
+# altseg readout column
+
+altseg is one readout column for a high-frame-rate CMOS image sensor on SKY130 (sky130A). It reads
+a column of 1,024 4T pixels at 7 um pitch in a 1 us row, and each CDS level is settled to 1 mV
+before it is sampled. The column bus is segmented. Each group of 32 pixels has its own local bus,
+and one pixel of the group carries a second select switch (SEG) that joins the local bus to the
+global bus. The other 31 pixels carry the same switch as a dummy tied to VSS, so every pixel is
+drawn alike and in one orientation. The selected pixel therefore drives about 64 switch junctions
+instead of 1,024, and the bus settles sooner. The column current sink is on only inside each
+row's read window, and a two-capacitor sample-and-hold hands the reset and
+signal levels to the column ADC as OUTR and OUTS.
+
+Every block is a transistor-level SPICE subcircuit on the kit's 5 V devices (nfet_g5v0d10v5,
+pfet_g5v0d10v5 and the native nfet_05v0_nvt) with cap_mim_m3_1 capacitors. Only the input stages
+of the level shifters use 1.8 V devices. The 32-pixel segment is drawn, and it is clean in DRC and
+LVS. The blocks below the array (sink, CDS, ADC load, reset-drain driver and bus clamp) are not
+drawn yet, and their strip of 7 um by about 465 um is an estimate from the netlists.
+
+## Block diagram
+
+```
+ PD ─ 4T pixel ×31 ─┐ local bus                       global bus (7.17 mm)
+ PD ─ 4T pixel+SEG ─┴──[SEG]──┬──── ... 31 off SEG switches ... ──┬── CDS S/H ── OUTR, OUTS ── ADC 100 fF
+                              │                                  ├── cascoded sink (EN, filtered mirror gate)
+ pixel supply VPIX ───────────┴──────────────────────────────────┼── reset-drain driver (RD)
+                                                                  └── bus clamp to VDDL (CLAMP)
+ 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V
+```
+
+The selected pixel's source follower drives its local bus through SEL, and the global bus through
+SEG. The sink sits at the near end of the global bus, beside the CDS sample-and-hold, and segment
+0 is the far end. The pixel supply VPIX feeds both the reset drains and the follower drains. The
+reset-drain driver holds it at VDD and pulls it to VDDL for the hard part of each reset, and the
+bus clamp holds the bus at VDDL while the read row resets. The sink mirrors IBIAS 12 times through
+a cascode whose gate EN switches, and its mirror gate stays biased behind a filter in every phase,
+so the current returns quickly when EN rises.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.135 | 3.3 | 3.465 | V |
+| VDDL | 1.71 | 1.8 | 1.89 | V |
+| temperature | -20 | 27 | 85 | C |
+| IBIAS, from the sensor's bias generator | | 1 | | uA |
+| row time, 100 clocks | | 1 | | us |
+| clock of the row sequencer | | 100 | | MHz |
+| ADC input on each of OUTR and OUTS | | 100 | | fF |
+
+The figures below are judged at four corners. The slow corners take resistors and capacitors
+high, and the fast one takes them low.
+
+| corner | process | VDD (V) | VDDL (V) | temperature (C) | what it bounds |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 | 1.8 | 27 | typical figures and power |
+| ss_cold | ss | 3.135 | 1.71 | -20 | headroom and swing |
+| ss_hot | ss | 3.135 | 1.71 | 85 | settling and noise |
+| ff_hot | ff | 3.465 | 1.71 | 85 | leakage, and the level shifters' hardest ratio |
+
+## Pins
+
+| pin | type | level | function |
+|---|---|---|---|
+| VDD | supply | 3.3 V | pixels (through VPIX), sink, CDS and the level shifters' outputs |
+| VDDL | supply | 1.8 V | level-shifter inputs, the hard-reset level of VPIX and the bus clamp level |
+| VSS | ground | 0 V | substrate, hold and filter capacitor bottom plates |
+| IBIAS | analog input | 1 uA into the pin | sink reference, mirrored 12 times |
+| TX[1023:0] | row input | 1.8 V | transfer gate of each row, read and shutter |
+| RST[1023:0] | row input | 1.8 V | reset of each row, read and shutter |
+| SEL[1023:0] | row input | 1.8 V | row select |
+| SEG[31:0] | segment input | 1.8 V | segment switch of each group of 32 rows, high with SEL of its rows |
+| SHR | column input | 1.8 V | reset sample, taken as SHR falls |
+| SHS | column input | 1.8 V | signal sample, taken as SHS falls |
+| EN | column input | 1.8 V | sink enable, high in the read window |
+| RD | column input | 1.8 V | pulls VPIX to VDDL for the hard reset |
+| CLAMP | column input | 1.8 V | clamps the bus to VDDL through the reset |
+| OUTR | analog output | 3.3 V domain | held reset level of the bus |
+| OUTS | analog output | 3.3 V domain | held signal level of the bus |
+
+Every 1.8 V input goes through a level shifter (a 1.8 V inverter, a cross-coupled 3.3 V latch and
+an inverter driver) to its 3.3 V line. The row and segment lines are shared by every column, so
+their level shifters belong with the row drivers at the side of the array. The benches load each
+with one pixel gate and 7 um of row line, the column's share of its row. The level shifter of TX has a starved pull-up that
+rises in about 10 ns. The column phases (SHR, SHS, EN, RD and CLAMP) are also common to every
+column. The CDS output is OUTR minus OUTS. Each output holds the bus on 300 fF, and the benches
+load each with the ADC's 100 fF.
+
+The photodiode is not part of the IP. Each pixel's transfer gate ends in a contacted diffusion
+labelled PD, where the sensor's pinned photodiode is placed (4.6 by 3.3 um kept free, a fill
+factor of 31%). The benches model it as a pinned photodiode that empties completely through TX.
+
+## Row timing
+
+A row is 100 clocks of 10 ns. The reset is hard, then soft. VPIX is pulled to VDDL for 20 ns
+while RST is high, so FD starts its soft reset from one level whatever the pixel saw before, and
+the bus is clamped to VDDL through the reset so that neither the bus nor the follower's source
+carries the last row into FD. The shutter of the row an exposure ahead follows the signal sample,
+with its own VPIX pulse that lasts until TX is fully on. Times are from the start of the row in
+ns, and each signal is high over its interval.
+
+| signal | rows | high |
+|---|---|---|
+| SEL, SEG | read row, its segment | 0 to 1000 |
+| CLAMP | column | 0 to 70 |
+| RST | read row | 0 to 60 |
+| RD (VPIX at VDDL) | column | 10 to 30, and 890 to 930 for the shutter |
+| SHR | column | 0 to 400 |
+| TX | read row | 400 to 480 |
+| SHS | column | 490 to 880 |
+| EN | column | 0 to 890 |
+| RST | shutter row | 890 to 990 |
+| TX | shutter row | 900 to 980 |
+
+One character below is one 10 ns clock, with `-` high and `_` low.
+
+```
+ns           0                   200                 400                 600                 800                 1000
+             |         |         |         |         |         |         |         |         |         |         |
+SEL, SEG     ----------------------------------------------------------------------------------------------------
+CLAMP        -------_____________________________________________________________________________________________
+RST          ------______________________________________________________________________________________________
+RD           _--______________________________________________________________________________________----_______
+SHR          ----------------------------------------____________________________________________________________
+TX           ________________________________________--------____________________________________________________
+SHS          _________________________________________________---------------------------------------____________
+EN           -----------------------------------------------------------------------------------------___________
+RST shutter  _________________________________________________________________________________________----------_
+TX shutter   __________________________________________________________________________________________--------__
+                                                     ^                                               ^
+                                                     reset sampled                                   signal sampled
+```
+
+RST, TX and SEL of every row that is neither read nor shuttered stay low. Two edges are close by
+design. TX rises as SHR falls, and its kick on FD must not reach OUTR before the SHR switch has
+opened, which the slow TX edge and the fast SHR and SHS falling edges ensure. EN falls 10 ns after
+SHS, because the sink's turn-off would lift the bus by several mV/ns while the signal is sampled.
+The column bench prints both margins at every corner (rows `sample_order_tx` and
+`sample_order_en`). A pixel integrates from the fall of its shutter TX to the fall of its read
+TX, so with an exposure of N rows (N at least 1) it integrates for N us less 0.5 us.
+
+## Power sequence
+
+Either supply may come up first, with ramps from 100 ns to 100 us. The 1.8 V inputs must stay
+low until both supplies are up. With VDD first, every level-shifter output stays low while VDDL is
+still down. Once both supplies are up, every level-shifter output follows its input, and the sink
+is off, or within 2% of its held-on current when EN is high. The `startup` bench runs both orders
+with both ramps at every corner and counts every state that is not as intended (row
+`startup_states`).
+
+## Row sequencer
+
+The row sequencer (`rtl/row_sequencer.sv`) drives the row addresses, the read row's phases and the
+column phases from the 100 MHz clock. It counts 100 clocks a row and steps the read and shutter
+rows together at the end of every row, wrapping after row 1023. While `rst_n` is low it takes
+`start_row` and `exposure`, and the first clock edge after `rst_n` rises begins the start row at
+clock 0. Every output is a flip-flop that `rst_n` clears asynchronously, so a reset idles the
+row lines and the column phases at once. `rst_n` has no synchroniser, because the first edge
+after its release must begin the row, so its source must release it away from the rising edge
+of `clk`.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz clock |
+| rst_n | input | 1 | asynchronous reset, active low |
+| start_row | input | 10 | first row read after reset |
+| exposure | input | 10 | rows between the shutter and the read of a row |
+| read_row | output | 10 | row being read |
+| shutter_row | output | 10 | row being shuttered, read_row plus exposure |
+| rst, tx, sel | output | 1 each | the read row's phases |
+| shutter_rst, shutter_tx | output | 1 each | the shutter row's phases |
+| shr, shs, en, rd, clamp | output | 1 each | column phases |
+
+The row decoder (`rtl/row_decoder.sv`, parameters ROWS = 1024 and SEGMENT_ROWS = 32) turns the two
+addresses and the phases into the lines `rst_line[1023:0]`, `tx_line[1023:0]`, `sel_line[1023:0]`
+and `seg_line[31:0]`. The read row takes RST, TX and SEL, the shutter row takes the shutter's RST
+and TX (ORed where both name one row), and the read row's segment takes SEG with SEL. It belongs
+with the pitch-matched row drivers, so the OpenROAD flow takes the sequencer alone, on sky130hd
+with slow and fast corners and a 5% derate.
+
+| sequencer after the flow | value |
+|---|---|
+| standard cells | *to be filled from the flow run* |
+| core area (um2) | *to be filled from the flow run* |
+| worst slack, slow and fast corners with 5% derate (ns) | *to be filled from the flow run* |
+| routing violations | *to be filled from the flow run* |
+
+## Results
+
+The tables below list every row that signoff judges, in `signoff/altseg.toml` and in
+`signoff/segment.toml`. The rows above *project rows* are the specification's, and the others are
+the project's own. Min and max are taken over every corner of the row and every mismatch sample,
+and typ is the figure at tt (the worst sample at tt where a row has samples). The view says which netlist made the figure.
+"Schematic, segment extracted" means the extracted segment (capacitance only) with every other
+block as its schematic, "extracted" is the drawn segment alone, and "model" is the Python model.
+The rows `model_settling` and `model_inl` are the model's figures, and `model_settling` compares
+the model's settling time with that of the transistors.
+
+The figures, views and states are blank here. They are filled by `tools/datasheet_table.py`, which
+prints both tables from the CI run's `spec/values.csv` and `report.json`:
+
+```
+tools/datasheet_table.py build/signoff/altseg build/signoff/segment
+```
+
+| row | what it holds | limit | unit | min | typ (tt) | max | view | status | run |
+|---|---|---|---|---|---|---|---|---|---|
+| `read_typical` | bright (12,000 e-) minus dark CDS output, consecutive rows in two segments | at least 300 | mV |  |  |  |  |  | altseg |
+| `read` | bright (12,000 e-) minus dark CDS output, consecutive rows in two segments | at least 300 | mV |  |  |  |  |  | altseg |
+| `settle_reset` | reset level error at its sample, 340 ns after RST falls | at most 1 | mV |  |  |  |  |  | altseg |
+| `settle_signal` | signal level error at its sample, 400 ns after TX falls | at most 1 | mV |  |  |  |  |  | altseg |
+| `sink_wakeup` | sink current error 100 ns after bias enable | at most 2 | % |  |  |  |  |  | altseg |
+| `cds_swing` | linear CDS output swing | at least 600 | mV |  |  |  |  |  | altseg |
+| `read_noise` | temporal noise at the CDS output, an estimate from .noise plus kT/C | at most 700 | uV rms |  |  |  |  |  | altseg |
+| `column_fpn` | column offset after CDS, untrimmed, fixed-seed mismatch | at most 3 | mV |  |  |  |  |  | altseg |
+| `power` | average power per column over whole rows, level shifters included | at most 70 | uW |  |  |  |  |  | altseg |
+| `sink_leakage` | disabled sink current | at most 10 | nA |  |  |  |  |  | altseg |
+| `model_settling` | model settling time against the transistors | at most 15 | % |  |  |  |  |  | altseg |
+| `sequencer_bench` | self-checking bench of the row sequencer against its reference model | at most 0 |  |  |  |  |  |  | altseg |
+| `sequencer_reset` | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  |  | altseg |
+| `flow_routed` | routing violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  |  | altseg |
+| `flow_slack` | worst setup or hold slack at slow and fast corners with a 5% derate | at least 0 | ns |  |  |  |  |  | altseg |
+| `input_noise` | read noise referred to the floating diffusion | at most 20 (stretch) | e- rms |  |  |  |  |  | altseg |
+| `model_inl` | model INL over a 64-step charge ramp | at most 0.5 (stretch) | % |  |  |  |  |  | altseg |
+| *project rows* | | | | | | | | | |
+| `settle_step` | CDS step of the read on which signal settling is judged | at least 600 | mV |  |  |  |  |  | altseg |
+| `sample_order_tx` | TX starts to rise after the SHR switch has opened | at least 0 | ns |  |  |  |  |  | altseg |
+| `sample_order_en` | the sink starts to turn off after the SHS switch has opened | at least 0 | ns |  |  |  |  |  | altseg |
+| `noise_operating_point` | FD and bus in the noise operating point against the transient's signal phase | at most 10 | mV |  |  |  |  |  | altseg |
+| `sample_order_tx_mismatch` | TX starts to rise after the SHR switch has opened, in every mismatch sample | at least 0 | ns |  |  |  |  |  | altseg |
+| `column_fpn_corners` | column offset after CDS, untrimmed, fixed-seed mismatch, at the slow cold and fast hot corners | at most 3 | mV |  |  |  |  |  | altseg |
+| `mismatch_drawn` | spread of the threshold difference of the SHR and SHS switches over the offset samples, 8.2 mV expected, so the run draws mismatch | at least 4 | mV |  |  |  |  |  | altseg |
+| `segment_saving` | settling time of a conventional column over the segmented one | at least 1.5 (stretch) |  |  |  |  |  |  | altseg |
+| `history_lag` | largest difference between reads of the same charge (0 and 12,000 e-) after dark, 12,000 e- and saturated rows, and after a full or an empty shutter | at most 1 | mV |  |  |  |  |  | altseg |
+| `startup_states` | level-shifter outputs and sink current not as intended once both supplies are up, both supply orders, 100 ns and 100 us ramps | at most 0 |  |  |  |  |  |  | altseg |
+
+| row | what it holds | limit | unit | min | typ (tt) | max | view | status | run |
+|---|---|---|---|---|---|---|---|---|---|
+| `switch_drop` | drop across SEL and SEG of the selected pixel at 12 uA, from the follower's source to GBUS | at most 50 | mV |  |  |  |  |  | segment |
+
+## Curves
+
+The plots are made by `tools/plot_datasheet.py` (it needs matplotlib) from the bench outputs that
+a signoff run leaves in its folder, and each names its run, bench, corners and view in its bottom
+line. After the CI run they are made by
+
+```
+tools/plot_datasheet.py build/signoff/altseg
+```
+
+### CDS transfer
+
+The line is the model's CDS output over its 64-step charge ramp at ss_cold, and the points are
+the transistor reads of the swing bench at ss_cold, each after a dark and after a saturated row.
+The lower panel shows the model minus the transistors at each point. The swing row (`cds_swing`)
+is judged on the transistor points alone. This plot waits for a run that holds the model bench's
+ramp (`model_transfer.csv`), which no run has made yet.
+
+![CDS transfer, model and transistors](datasheet_transfer.png)
+
+### Bus settling against a conventional column
+
+The compare bench reads the same bright-minus-dark difference on the segmented column and on a
+conventional column whose 992 unselected select switches are one device. The plot shows both
+after TX falls at tt and ss_hot, with the error against each final level and the 1 mV band. The
+ratio of the two settling times is the stretch row `segment_saving`. This plot waits for the
+compare bench's records of the CI run.
+
+![bus settling, segmented and conventional](datasheet_settling.png)
+
+### Read noise by part
+
+The noise bench estimates the read noise from .noise at the signal phase plus kT/C, with the CDS
+weighting, and prints each part on its own. The parts add in power to the read noise (row
+`read_noise`). Note that ngspice has no periodic noise analysis, so this is an estimate. The plot
+here was made from `signoff sim signoff/altseg.toml noise --corner tt`, so it shows tt
+alone, and the CI run gives all four corners.
+
+![read noise by part](datasheet_noise.png)
+
+### Sink wake-up
+
+The sink bench enables the sink after 30 us off and compares its current with a run in which EN
+has been held high since power-up. The plot shows the current and its error against the held-on
+current after EN rises, with the 100 ns point of row `sink_wakeup` and its 2% limit. The row takes
+the worse of this single wake and of 36 rows back to back, and the plot shows the single wake.
+The plot here was made from `signoff sim signoff/altseg.toml sink --corner tt`, so it shows tt
+alone, and the CI run gives all four corners.
+
+![sink wake-up](datasheet_wake.png)
+
+### Drawn segment
+
+The segment holds 32 pixels placed at 7 um pitch by translation alone. Pixel 0 wires its second
+switch from the local bus to the global bus under SEG, and pixels 1 to 31 tie that switch's
+terminals to VSS. The picture is made by `tools/plot_layout.py` from the GDS that `make layout`
+writes.
+
+![the drawn segment](segment_layout.png)
