@@ -242,9 +242,12 @@ MODEL_TABLE
 ## Running it
 
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator, the stock OpenROAD
-flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest and gdstk, and `signoff`, the sign-off command installed on this machine. Only a run
-of `signoff` whose last line is SIGNOFF PASS is signed off; until the parts in `signoff/pending`
-are built, a run of `signoff/altseg.toml` ends SIGNOFF OPEN at best.
+flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest and gdstk, and
+`signoff`, the sign-off command installed on this machine. Only a run of `signoff` whose last
+line is SIGNOFF PASS is signed off. `signoff/pending` now holds only the project's own rows: the
+stretch row `model_inl`, which is not met and gates nothing, and the datasheet's note. The plot
+scripts (`tools/plot_column.py`, `tools/plot_datasheet.py`) also need matplotlib, which CI does
+not install.
 
 On a fresh clone:
 
@@ -256,7 +259,7 @@ make test        # the project's own tests (pytest)
 ```
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages, builds the tables and the
-layout, prints the pending list, runs `signoff run` on every configuration in `signoff/`, and runs
+layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
 `make test`. In the run named under Results it took 51 minutes on 8 cores and 357 CPU-minutes,
 above the project's aim of 30 minutes and about 60 CPU-minutes. Most of it goes to the column
 bench (six 27 us transients a corner), the 90 offset samples and the history bench at reltol 1e-5.
