@@ -212,7 +212,8 @@ results, on the extracted segment unless the entry says schematic.
        contain against the row timeline; a missing edge voids the run and each edge more than
        0.5 ns off counts in ``edge_errors``. The reference runs stop the bench clock for 1 us
        instead of moving PWL edges.
-     - R14_COVER
+     - ``column`` at every corner: 194 edges checked and 0 off the timeline in each corner's six
+       transients (CI run at 47928ff)
    * - R15
      - The model's settling took the follower's conductance as gm + gmb, while FD floats during
        settling and follows the source through Cgs, so the model would fall 17 to 23% short of
@@ -222,4 +223,5 @@ results, on the extracted segment unless the entry says schematic.
        that it holds the overlap, and C_FD from the same block at the corner. With the
        operating point's intrinsic Cgs alone (about 1.25 fF against 1.95 fF) the model was about
        15% fast in a scratch run of the model bench.
-     - R15_COVER
+     - ``model`` ``settle_error_pct`` 6.2, 5.5, 5.7 and 9.8% at tt, ss_cold, ss_hot and ff_hot (CI
+       run at 47928ff)

@@ -34,8 +34,7 @@ simulates its extracted netlist.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 on a clean clone at commit dac42b8 (`bash .ci/run`,
-`signoff run signoff/altseg.toml` and `signoff run signoff/segment.toml`), whose tables are
+Every figure below is from the CI run of 2026-12-23 on a clean clone at commit 47928ff (`bash .ci/run` with an empty HOME, `signoff run --release` on both configurations, each SIGNOFF PASS), whose tables are
 `build/signoff/altseg/spec/values.csv` and `build/signoff/segment/spec/values.csv`. In the column
 benches the segment is extracted (capacitance only) and the other blocks are schematics; the sink
 and start-up benches hold no drawn block and run on schematics. signoff's own table marks the
@@ -45,28 +44,39 @@ specification's, and the rows under *project rows* are the project's own.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|
-| bright minus dark read, 12,000 e- (mV) | at least 300 | 420.5 | 391.3 | 390.0 | 470.1 | segment extracted |
-| reset level error at its sample (mV) | at most 1 | 0.09 | 0.09 | 0.04 | 0.01 | segment extracted |
+| bright minus dark read, 12,000 e- (mV) | at least 300 | 406.1 | 373.7 | 379.6 | 461.6 | segment extracted |
+| reset level error at its sample (mV) | at most 1 | 0.09 | 0.09 | 0.03 | 0.01 | segment extracted |
 | signal level error at its sample (mV) | at most 1 | 0.04 | 0.04 | 0.01 | 0.06 | segment extracted |
 | sink current error 100 ns after EN, worse of single and periodic wake (%) | at most 2 | 0.04 | 0.24 | 0.42 | 0.16 | schematic |
 | linear CDS swing, worse of dark and saturated row before (mV) | at least 600 |  | 739.7 |  |  | segment extracted |
 | read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 384 | 350 | 372 | 419 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.29 | | | | segment extracted |
-| power per column, level shifters included (uW) | at most 70 | 61.1 |  |  |  | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.29 |  |  |  | segment extracted |
+| power per column, level shifters included (uW) | at most 70 | 61.7 |  |  |  | segment extracted |
 | disabled sink current (nA) | at most 10 |  |  |  | 0.44 | schematic |
+| model settling time against the transistors (%) | at most 15 | 6.20 | 5.49 | 5.70 | 9.81 | model, segment extracted |
+| sequencer bench failures | 0 | 0 |  |  |  | RTL |
+| unknown outputs after reset | 0 | 0 |  |  |  | RTL |
+| routing violations after the flow | 0 | 0 |  |  |  | routed sequencer |
+| worst slack, slow and fast with 5% derate (ns) | at least 0 | 0.255 |  |  |  | routed sequencer |
 | input-referred noise (e- rms, stretch) | at most 20 | 11.4 | 11.6 | 12.4 | 12.1 | segment extracted |
+| model INL over a 64-step ramp, 0 to 20,000 e- (%, stretch, not met) | at most 0.5 | 11.3 | 11.1 | 10.9 | 11.6 | model |
 | *project rows* | | | | | | |
 | lag: same charge after other histories (mV) | at most 1 | 0.44 | 0.41 | 0.17 | 0.20 | segment extracted |
-| CDS step on which signal settling is judged (mV) | at least 600 | 628 | 622 | 620 | 627 | segment extracted |
-| TX starts after SHR opens (ns) | at least 0 | 1.84 | 2.06 | 2.60 | 1.63 | segment extracted |
-| EN starts to fall after SHS opens (ns) | at least 0 | 9.83 | 9.85 | 9.78 | 9.84 | segment extracted |
+| CDS step on which signal settling is judged (mV) | at least 600 | 630 | 628 | 623 | 628 | segment extracted |
+| TX starts after SHR opens (ns) | at least 0 | 1.84 | 2.07 | 2.64 | 1.63 | segment extracted |
+| EN starts to fall after SHS opens (ns) | at least 0 | 9.58 | 9.57 | 9.53 | 9.57 | segment extracted |
+| sequencer edges off the timeline, six transients (count) | 0 | 0 | 0 | 0 | 0 | segment extracted |
+| sequencer edges checked, six transients (count) | at least 194 | 194 | 194 | 194 | 194 | segment extracted |
 | noise operating point against the transient (mV) | at most 10 | 5.0 | 4.4 | 5.1 | 6.0 | segment extracted |
 | wrong states at start-up | 0 | 0 | 0 | 0 | 0 | schematic |
-| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 1.76 | 1.98 | | 1.56 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | | 0.45 | | 0.27 | segment extracted |
-| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 8.76 | | | | segment extracted |
+| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 1.76 | 1.98 |  | 1.56 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 0.45 |  | 0.27 | segment extracted |
+| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 8.76 |  |  |  | segment extracted |
 | conventional over segmented settling time (stretch) | at least 1.5 | 1.76 | 1.74 | 1.71 | 1.72 | segment extracted |
-| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | 39.5 | 35.5 | | 44.7 | segment extracted |
+| model's reset level error at its sample (mV) | at most 1 | 0.0024 | 0.0034 | 0.0301 | 0.0008 | model |
+| model's signal level error at its sample (mV) | at most 1 | 0.000014 | 0.000007 | 0.000323 | 0.000070 | model |
+| model's sink current error 100 ns after EN (%) | at most 2 | 0.06 | 0.28 | 0.45 | 0.15 | model |
+| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | 39.5 | 35.5 |  | 44.7 | segment extracted |
 
 The mismatch runs draw each device's threshold shift as a delvto per instance, which is how the
 kit's combined models carry the mismatch of nfet_g5v0d10v5 and the native device. Their subcircuits
@@ -80,7 +90,8 @@ floor charge. Both are the same in every row, and the CDS output's range is coun
 read. The column bench also prints FD's reset level in each of its three rows (2.521 to 2.522 V at
 tt), the bus level after the reset at the far and the near end, and the step on which signal
 settling is judged. The waveform of rows 30 to 32 at tt is in `doc/column_rows.png`, made by
-`tools/plot_column.py` from the column deck of that CI run, with the segment extracted.
+`tools/plot_column.py` from the column deck of the earlier CI run at dac42b8, which drove the rows
+from PWL sources; it was not made again for the sequencer-driven deck.
 
 ![column rows 30 to 32 at tt](doc/column_rows.png)
 
@@ -206,7 +217,13 @@ it should contain against the timeline (`edge_errors`, `edges_checked`).
 the fast view at 1.95 V and -40 C, both beyond the logic supply's 1.71 to 1.89 V and the
 temperature range, because the kit has no views at their ends, and with a 5% derate.
 
-FLOW_TABLE
+| figure (CI run at 47928ff) | value |
+|---|---|
+| routing violations | 0 |
+| worst setup slack (ns) | 4.39 |
+| worst hold or removal slack (ns) | 0.25 |
+| area, tap cells included (um2) | 3752 |
+| cells, fill excluded | 431 |
 
 ## Model
 
@@ -237,7 +254,11 @@ limits by project rows. The model's transfer loses about 40% of its gain above a
 where the photodiode keeps part of its charge during TX, so the stretch row `model_inl` is not met
 (listed in `signoff/pending`).
 
-MODEL_TABLE
+| figure (CI run at 47928ff) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| settle_error_pct, worse of reset and signal (%) | 6.20 | 5.49 | 5.70 | 9.81 |
+| model's read noise (uV rms) | 355.9 | 313.0 | 343.4 | 401.6 |
+| model's INL, 0 to 20,000 e- (%) | 11.3 | 11.1 | 10.9 | 11.6 |
 
 ## Running it
 
@@ -245,7 +266,7 @@ The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator, th
 flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest and gdstk, and
 `signoff`, the sign-off command installed on this machine. Only a run of `signoff` whose last
 line is SIGNOFF PASS is signed off. `signoff/pending` now holds only the project's own rows: the
-stretch row `model_inl`, which is not met and gates nothing, and the datasheet's note. The plot
+stretch row `model_inl`, which is not met and gates nothing. The plot
 scripts (`tools/plot_column.py`, `tools/plot_datasheet.py`) also need matplotlib, which CI does
 not install.
 
@@ -260,7 +281,7 @@ make test        # the project's own tests (pytest)
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages, builds the tables and the
 layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
-`make test`. In the run named under Results it took 51 minutes on 8 cores and 357 CPU-minutes,
+`make test`. In the run named under Results it took 65 minutes on 8 cores and 452 CPU-minutes,
 above the project's aim of 30 minutes and about 60 CPU-minutes. Most of it goes to the column
 bench (six 27 us transients a corner), the 90 offset samples and the history bench at reltol 1e-5.
 One bench at one corner is `make bench BENCH=noise CORNER=ss_hot`. `make crossings` runs the
