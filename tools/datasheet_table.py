@@ -208,8 +208,15 @@ def table(run, config, name, pending):
         least, typical, greatest = summary(row, [(corner_of(entry[1], corners), entry[2]) for entry in mine])
         bench = row["figure"].split(".")[0]
         view = view_of(run, bench, [entry[4] for entry in mine])
-        status = report_status(report, row["name"])
-        status = STATUS.get(status, status) if mine else "not measured"
+        if row.get("stretch"):
+            # signoff gives stretch rows a note, not an item, so their bound is judged here
+            values = [entry[2] for entry in mine]
+            met = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+                      for value in values)
+            status = ("met (stretch)" if met else "missed (stretch)") if mine else "not measured"
+        else:
+            status = report_status(report, row["name"])
+            status = STATUS.get(status, status) if mine else "not measured"
         if is_pending(name, row["name"], pending):
             status += ", pending"
         unit = row.get("unit", "")
