@@ -171,7 +171,7 @@ results, on the extracted segment unless the entry says schematic.
      - A start-up bench runs both supply orders with 100 ns and 100 us ramps and counts every
        state that is not as intended (sink current, each level-shifter output). The README states
        the power sequence.
-     - ``startup`` ``wrong_states``, held at 0 by row ``startup_states`` at every corner
+     - ``startup`` ``wrong_states``, held at 0 by the specification's row ``startup`` at every corner
    * - R10
      - Once a segment is drawn, the bus estimate for the undrawn segments may disagree with it.
      - minor

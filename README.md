@@ -134,7 +134,7 @@ their idle levels (all low) until both supplies are up. With 3.3 V first, every 
 output stays low while 1.8 V is still down. Once both supplies are up, every level-shifter output
 follows its input and the sink is off, or on within 2% of its held-on current when EN is high.
 The `startup` bench runs both orders with both ramps and counts every state that is not as
-intended (0 at every corner, row `startup_states`).
+intended (0 at every corner, the specification's row `startup`).
 
 ## Drawn segment
 
