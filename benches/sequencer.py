@@ -15,7 +15,7 @@ FRAME_CLOCKS = 1024 * 100
 # counts the bench must reach before its mismatch count means anything
 BENCH_NEEDS = {"clocks_checked": 3 * FRAME_CLOCKS, "wraps": 3, "mid_row_resets": 1, "edgeless_resets": 1,
                "reset_checks": 1, "off_edge_changes": None, "mismatches": None}
-RESET_NEEDS = {"reset_checks": 100, "reset_changes": 1, "reset_unknowns": None}
+RESET_NEEDS = {"reset_checks": 100, "reset_changes": 1, "reset_unknowns": None, "reset_rows_wrong": None}
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -133,7 +133,8 @@ def main():
         figures, warnings = simulate("reset_test", ROOT / "rtl" / "tb" / "reset_test.sv", RESET_NEEDS,
                                      "reset test done", folder)
         unknowns = figures["reset_unknowns"]
-        failures += warnings
+        # the power-up reset with no clock edge must begin the start row with its exposure
+        failures += figures["reset_rows_wrong"] + warnings
         compile_total += warnings
     except BenchError as error:
         broken.append(f"reset test: {error}")

@@ -1,8 +1,12 @@
 // Row sequencer of the column: a clock counter steps through the 100 clocks of a row, and the read
-// and shutter rows advance together at the end of every row, wrapping after row 1023. The start row
-// and the exposure are taken at every clock edge until the first row begins, so while rst_n is low,
-// and the first edge after rst_n rises begins the start row at clock 0. Every output is a flip-flop
-// that rst_n clears asynchronously, so a reset idles the row lines and the column phases at once.
+// and shutter rows advance together at the end of every row, wrapping after row 1023. The first edge
+// after rst_n rises takes the start row and the exposure from their inputs and begins the start row
+// at clock 0. Every output and every row address is a flip-flop that rst_n clears asynchronously, so
+// a reset idles the row lines and the column phases at once, and leaves nothing unknown even if it
+// sees no clock edge. The minimum reset is rst_n low for 2 ns with no clock edge needed (the slow
+// view's minimum reset pulse of the flip-flops is 0.37 ns for a sharp edge, about 1.3 ns for a 0.5 ns
+// edge), released a recovery time before a rising edge of clk. The start row and the exposure must
+// be stable over that first edge; they are timed as inputs and are not taken again while running.
 module row_sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,18 +28,9 @@ module row_sequencer (
 
     localparam logic [6:0] LAST_COUNT = 7'd99;
 
-    logic [9:0] start_held;
-    logic [9:0] exposure_held;
     logic       running;
     logic [6:0] count;
     logic [6:0] next_count;
-
-    // start row and exposure, taken until the first row begins
-    always_ff @(posedge clk)
-        if (!running) begin
-            start_held    <= start_row;
-            exposure_held <= exposure;
-        end
 
     assign next_count = (!running || count == LAST_COUNT) ? 7'd0 : count + 7'd1;
 
@@ -52,8 +47,8 @@ module row_sequencer (
             running <= 1'b1;
             count   <= next_count;
             if (!running) begin
-                read_row    <= start_held;
-                shutter_row <= start_held + exposure_held;
+                read_row    <= start_row;
+                shutter_row <= start_row + exposure;
             end else if (count == LAST_COUNT) begin
                 read_row    <= read_row + 10'd1;
                 shutter_row <= shutter_row + 10'd1;

@@ -35,6 +35,7 @@ module reset_test;
     int unknowns = 0;
     int checks = 0;
     int changes_seen = 0;
+    bit power_up_rows_wrong = 0;
 
     task automatic count(string name, bit unknown, string where);
         if (unknown) begin
@@ -80,17 +81,18 @@ module reset_test;
     endtask
 
     initial begin
-        rst_n = 1'bx;
+        // power-up reset that sees no clock edge: rst_n low from 0 to 2 ns, first rising edge at 5 ns
+        rst_n = 1'b0;
         start_row = 10'd517;
         exposure = 10'd200;
-
-        // power-up, reset asserted before the first clock edge
-        #1 rst_n = 1'b0;
+        // checked from 0.1 ns, after time 0's own evaluation
         #0.1 checking = 1'b1;
-        sample("reset, before any clock edge");
-        mid_clocks(3, "reset");
-        #2 rst_n = 1'b1;
+        sample("power-up reset, before any clock edge");
+        #1.9 rst_n = 1'b1;
+        #0.1 sample("power-up reset released, before the first clock edge");
         mid_clocks(2 * CLOCKS_PER_ROW + 30, "after power-up reset");
+        if (read_row !== 10'd519 || shutter_row !== 10'(519 + 200))
+            power_up_rows_wrong = 1;
 
         // reset asserted during TX of a row
         @(posedge clk);
@@ -110,6 +112,7 @@ module reset_test;
         $display("reset_checks = %0d", checks);
         $display("reset_changes = %0d", changes_seen);
         $display("reset_unknowns = %0d", unknowns);
+        $display("reset_rows_wrong = %0d", power_up_rows_wrong);
         $display("reset test done");
         $finish;
     end

@@ -48,15 +48,15 @@ module sequencer_tb;
     int mid_row_resets = 0;
     int edgeless_resets = 0;
 
+    // the first edge after rst_n rises takes the start row and the exposure
     always @(posedge clk) begin
         last_rise = $realtime;
-        if (rst_n !== 1'b1) begin
-            model_start = start_row;
-            model_exposure = exposure;
-        end else if (!model_running) begin
+        if (rst_n === 1'b1 && !model_running) begin
             model_running = 1'b1;
             model_clocks = 0;
-        end else begin
+            model_start = start_row;
+            model_exposure = exposure;
+        end else if (rst_n === 1'b1) begin
             model_clocks++;
             if (model_clocks % CLOCKS_PER_ROW == 0 && model_row() == 0)
                 wraps++;
@@ -193,8 +193,9 @@ module sequencer_tb;
         reset_for(4, 3, 1023);
         run(50 * CLOCKS_PER_ROW + 13);
 
-        // reset that sees no clock edge, start row held
+        // reset that sees no clock edge, with a new start row
         #2 rst_n = 1'b0;
+        start_row = 10'd200;
         #4 rst_n = 1'b1;
         edgeless_resets++;
         run(20 * CLOCKS_PER_ROW + 88);
