@@ -25,7 +25,6 @@ CURVE_STEP = 2500
 RAMP_STEPS = 64
 BRIGHT = 12000
 CDS_INTERVAL = 480e-9
-WAKE_SEEN = 60e-9
 WAKE_JUDGED = 100e-9
 GATE_STEP = 10e-9
 HOLD_TOLERANCE = 10e-3
@@ -125,8 +124,9 @@ def read_path(pixel, capacitance, level, extracted, wire_model):
     return path
 
 
-def wake(folder, sink, vdd, enable_at):
-    """The model's wake error and the block simulation's own, both at WAKE_JUDGED after EN rises."""
+def wake(folder, header, netlist_text, netlist, sink, vdd, enable_at):
+    """The model's wake error from the sink's parameters measured apart, and the transistors' own
+    wake in the sink block's transient, both at WAKE_JUDGED after EN rises against the held-on current."""
     current = sink["on_current"]
     gate_move = sink["gate_gate"] - sink["on_gate"]
     cascode_move = sink["cascode_cascode"] - sink["on_cascode"]
@@ -144,21 +144,25 @@ def wake(folder, sink, vdd, enable_at):
         "cascode_step": sink["on_cascode"] - sink["off_cascode"],
     }
     parameters["tau_filter"] = wakeup.filter_time_constant(r_filter, r_diode, parameters["c_gate"])
+    parameters["cascode_charge"] = parameters["cascode_step"] * sink["cascode_capacitance"]
 
-    times, (enable, gate, sink_current) = blocks.table(folder / "sink_wake.txt", ["v(en)", "v(xsink.vg)", "i(vsink)"])
+    # M1 leaves triode as VX rises to its on level, and Md's channel forms as ENB falls
+    groups = {"m1": ("XM1", {"VX": (sink["off_vx"], sink["on_vx"])}),
+              "md": ("XMd", {"ENB": (vdd, 0.0)})}
+    text = blocks.gate_charge_deck(header, netlist_text, netlist, groups, sink["on_gate"])
+    charges = blocks.values(blocks.run(folder, "gate_charge", text), [f"{name}_charge" for name in groups],
+                            "gate charge")
+    parameters["charges"] = {name: charges[f"{name}_charge"] for name in groups}
+    parameters["kick"] = wakeup.kick(parameters["charges"], parameters["c_gate"])
+    error = wakeup.wake_error(WAKE_JUDGED, parameters["kick"], parameters["tau_filter"], parameters["gm_over_i"],
+                              parameters["cascode_step"], parameters["cascode_gain"], parameters["tau_cascode"])
+
+    times, (enable, sink_current) = blocks.table(folder / "sink_wake.txt", ["v(en)", "i(vsink)"])
     rise = blocks.crossing(times, enable, vdd / 2, enable_at - 1e-9, True)
     if rise > enable_at + 5e-9:
         raise BlockError(f"EN rose at {rise * 1e9:.1f} ns, {enable_at * 1e9:.0f} ns expected")
-    block_error = (blocks.at(times, sink_current, rise + WAKE_JUDGED) - current) / current
-
-    # The gate's fast moves are over a few tens of ns after EN rises; what is left is the kick,
-    # recovering through the filter.
-    seen = blocks.at(times, gate, rise + WAKE_SEEN) - blocks.at(times, gate, enable_at - 1e-9)
-    parameters["kick"] = wakeup.kick_at_wake(seen, WAKE_SEEN, parameters["tau_filter"])
-    parameters["charge"] = parameters["kick"] * parameters["c_gate"]
-    error = wakeup.wake_error(WAKE_JUDGED, parameters["kick"], parameters["tau_filter"], parameters["gm_over_i"],
-                              parameters["cascode_step"], parameters["cascode_gain"], parameters["tau_cascode"])
-    return parameters, error, block_error
+    transistor_error = (blocks.at(times, sink_current, rise + WAKE_JUDGED) - current) / current
+    return parameters, error, transistor_error
 
 
 def fd_curve(folder, header, netlist, vdd):
@@ -276,7 +280,7 @@ def main():
         reset_pct = settling.settle_error([(reset_time, read["reset_settle"])])
         worst_pct = settling.settle_error([(signal_time, read["signal_settle"]), (reset_time, read["reset_settle"])])
 
-        wake_parameters, wake_error, block_wake = wake(folder, sink, vdd, enable_at)
+        wake_parameters, wake_error, transistor_wake = wake(folder, header, netlist_text, netlist, sink, vdd, enable_at)
         outputs = cds_transfer(resets, signals, follower_transfer, CHARGE)
         inl_end_point, inl_best_fit = transfer.inl(outputs)
         with open(folder / "model_transfer.csv", "w") as table:
@@ -339,12 +343,19 @@ def main():
     print(f"block_r_diode_kohm = {wake_parameters['r_diode'] * 1e-3:.2f}")
     print(f"block_c_gate_pf = {wake_parameters['c_gate'] * 1e12:.4f}")
     print(f"block_gm_over_i = {wake_parameters['gm_over_i']:.3f}")
-    print(f"model_kick_charge_fc = {wake_parameters['charge'] * 1e15:.4f}")
+    for name, charge in wake_parameters["charges"].items():
+        print(f"block_{name}_gate_charge_fc = {charge * 1e15:.4f}")
+    print(f"block_cascode_charge_fc = {wake_parameters['cascode_charge'] * 1e15:.3f}")
     print(f"model_kick_mv = {wake_parameters['kick'] * 1e3:.4f}")
     print(f"model_tau_filter_us = {wake_parameters['tau_filter'] * 1e6:.4f}")
     print(f"model_tau_cascode_ns = {wake_parameters['tau_cascode'] * 1e9:.3f}")
-    print(f"block_sink_wake_pct = {100 * abs(block_wake):.4f}")
+    print("# wake 100 ns after EN against the held-on current, signed: the model from the charges above,")
+    print("# the transistors from the sink block's own transient after a long off time")
+    print(f"model_wake_signed_pct = {100 * wake_error:.4f}")
+    print(f"transistor_wake_signed_pct = {100 * transistor_wake:.4f}")
+    print(f"transistor_wake_pct = {100 * abs(transistor_wake):.4f}")
     print(f"model_wake_pct = {100 * abs(wake_error):.4f}")
+    print(f"wake_difference_pct = {100 * abs(wake_error - transistor_wake):.4f}")
 
     print(f"block_fd_curve_v = {read_level:.4f}")
     print(f"transistor_fd_read_v = {levels['signal']:.4f}")

@@ -363,11 +363,13 @@ def sink_deck(header, netlist, vdd_logic, bus, enable_at=100e-9, stop=240e-9, st
              *control()]
     lines += ["op"]
     lines += report("off_cascode", "v(xsink.vc)")
+    lines += report("off_vx", "v(xsink.vx)")
     lines += [f"alter @vin[dc]={vdd_logic:.4f}", "op"]
     lines += report("on_current", "i(vsink)")
     lines += report("on_gate", "v(xsink.vg)")
     lines += report("on_diode", "v(xsink.d0)")
     lines += report("on_cascode", "v(xsink.vc)")
+    lines += report("on_vx", "v(xsink.vx)")
     lines += [f"alter @igate[dc]={step:.4g}", "op"]
     lines += report("gate_current", "i(vsink)")
     lines += report("gate_gate", "v(xsink.vg)")
@@ -386,8 +388,72 @@ def sink_deck(header, netlist, vdd_logic, bus, enable_at=100e-9, stop=240e-9, st
     return "\n".join(lines)
 
 
-SINK_NAMES = ["off_cascode", "on_current", "on_gate", "on_diode", "on_cascode", "gate_current", "gate_gate",
+SINK_NAMES = ["off_cascode", "off_vx", "on_vx", "on_current", "on_gate", "on_diode", "on_cascode", "gate_current", "gate_gate",
               "gate_diode", "cascode_current", "cascode_cascode", "gate_capacitance", "cascode_capacitance"]
+
+
+# charges onto the mirror gate, each device group apart
+
+def subckt_devices(text, subckt, prefixes):
+    """Instance lines of SUBCKT in a netlist whose names start with one of prefixes, by prefix."""
+    found = {prefix: [] for prefix in prefixes}
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == subckt.lower()
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if inside and keyword.startswith("+"):
+            raise BlockError(f"{subckt}: continued lines are not read here: {line.strip()}")
+        if inside:
+            for prefix in prefixes:
+                if fields[0].lower().startswith(prefix.lower()):
+                    found[prefix].append(fields)
+    empty = [prefix for prefix, lines in found.items() if not lines]
+    if empty:
+        raise BlockError(f"{subckt} has no device {', '.join(empty)}")
+    return found
+
+
+def gate_charge_deck(header, netlist_text, netlist, groups, gate_level, stop=120e-9, at=20e-9):
+    """Each group of the sink's devices alone, its gate held at gate_level by a source of its own,
+    its other nodes moved from their EN-low to their EN-high levels: the charge into the held gate.
+
+    groups maps a name to (instance prefix, {node: (low level, high level)}); VG and VSS of the sink
+    are the gate and ground, and every other node of a device must be in the map.
+    """
+    devices = subckt_devices(netlist_text, "sink", [prefix for prefix, _ in groups.values()])
+    lines = [f"altseg model: charge onto the sink's mirror gate as EN rises, each device group apart",
+             *includes(header, netlist)]
+    for name, (prefix, moves) in groups.items():
+        lines.append(f"Vg_{name} g_{name} 0 {gate_level:.6f}")
+        for node, (low, high) in moves.items():
+            lines.append(f"V{name}_{node.lower()} {name}_{node.lower()} 0 pwl(0 {low:.6f} {at * 1e9:.3f}n {low:.6f}"
+                         f" {at * 1e9 + 1:.3f}n {high:.6f})")
+        for fields in devices[prefix]:
+            nodes = []
+            for node in fields[1:5]:
+                if node.upper() == "VG":
+                    nodes.append(f"g_{name}")
+                elif node.upper() == "VSS":
+                    nodes.append("0")
+                elif node.upper() in {key.upper() for key in moves}:
+                    nodes.append(f"{name}_{node.lower()}")
+                else:
+                    raise BlockError(f"sink device {fields[0]} has node {node}, which the {name} test does not set")
+            lines.append(" ".join([f"{fields[0]}_{name}"] + nodes + fields[5:]))
+    lines += [".options method=gear reltol=1e-5", *control(), f"tran 0.05n {stop * 1e9:.1f}n"]
+    for name in groups:
+        lines += [f"meas tran q_{name} integ i(vg_{name}) from=0 to={stop * 1e9:.1f}n"]
+        lines += report(f"{name}_charge", f"q_{name}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # photodiode and FD: charge to voltage

@@ -11,10 +11,13 @@ def filter_time_constant(r_filter, r_diode, c_gate):
     return (r_filter + r_diode) * c_gate
 
 
-def kick_at_wake(seen, seen_at, tau_filter):
-    """Mirror gate step as EN rises, from what is left of it a short time later."""
-    positive(seen_at=seen_at, tau_filter=tau_filter)
-    return seen * math.exp(seen_at / tau_filter)
+def kick(charges, c_gate):
+    """Mirror gate step as EN rises: the charge that the devices on the gate push onto it, each
+    measured apart with the gate held, over the gate's own capacitance."""
+    positive(c_gate=c_gate)
+    if not charges:
+        raise ModelError("the kick needs the charge of at least one device")
+    return sum(charges.values()) / c_gate
 
 
 def wake_error(time, kick, tau_filter, gm_over_i, cascode_step, cascode_gain, tau_cascode):

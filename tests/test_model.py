@@ -121,7 +121,9 @@ def test_negative_capacitance_fails():
 def test_wake_error_known_answer():
     error = wakeup.wake_error(100e-9, 2e-3, 1.8e-6, 15.0, 0.0, 0.05, 10e-9)
     assert error == pytest.approx(15 * 2e-3 * math.exp(-100 / 1800), rel=1e-9)
-    assert wakeup.kick_at_wake(2e-3 * math.exp(-60 / 1800), 60e-9, 1.8e-6) == pytest.approx(2e-3, rel=1e-9)
+    assert wakeup.kick({"m1": 5e-15, "md": -1.4e-15}, 1.8e-12) == pytest.approx(2e-3, rel=1e-9)
+    with pytest.raises(ModelError):
+        wakeup.kick({}, 1.8e-12)
 
 
 def test_cascode_recovery_lowers_the_current():
