@@ -5,7 +5,7 @@ CONFIG := signoff/altseg.toml
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables logic column bench test signoff plots layout layout-plots crossings datasheet clean
+.PHONY: all tables logic column bench test signoff plots layout layout-plots crossings convergence datasheet clean
 
 all: tables
 
@@ -48,6 +48,10 @@ layout-plots: layout
 
 crossings: layout
 	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
+
+# column, history and swing at tt at their own tolerance and ten times tighter, outside CI
+convergence: tables layout logic
+	$(PYTHON) tools/convergence.py --signoff $(SIGNOFF) $(BENCHES)
 
 # datasheet plots and results tables from the last signoff run of both configurations
 datasheet:
