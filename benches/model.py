@@ -198,16 +198,23 @@ def noise_parts(folder, pixel, path, temperature, level):
     groups = [("sf", "xpix.xsf."), ("switch", "xwire."), ("sink", "xsink."), ("sink", "xbias.")]
     replaced = ["xpix.xsel.", "xpix.xsw."]
     parts = {"sf": 0.0, "sink": 0.0, "switch": 0.0, "other": 0.0}
+    seen = {pattern: 0 for _, pattern in groups}
     for name in noise_post.device_totals(columns):
         device = name[len("onoise"):].lstrip("._").lower()
         if any(key in device for key in replaced) or "rhold" in device:
             continue
+        for _, pattern in groups:
+            seen[pattern] += pattern in device
         spectrum = columns[name]
         if any(math.isnan(value) for value in spectrum):
             raise BlockError(f"{name} holds nan, and it is not an on switch that the model replaces")
         part = next((group for group, pattern in groups if pattern in device), "other")
         parts[part] += noise.cds_noise(frequencies, [value * value for value in spectrum], path["tau_closed"],
                                        CDS_INTERVAL)
+    # a part without its spectra would only make the sum smaller
+    missing = [f"{part} ({pattern})" for part, pattern in groups if not seen[pattern]]
+    if missing:
+        raise BlockError(f"pixel_noise.raw holds no device spectrum of {', '.join(missing)}")
     switches = noise.resistor_density(path["r_sel"] + path["r_seg"], temperature)
     parts["switch"] += noise.cds_noise(frequencies, [switches] * len(frequencies), path["tau_closed"], CDS_INTERVAL)
     parts["ktc"] = noise.ktc(path["c_hold"], temperature)

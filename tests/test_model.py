@@ -281,3 +281,40 @@ def test_bench_fails_when_the_bus_holds_less_than_the_wire_model():
     pixel, capacitance = block_results()
     with pytest.raises(blocks.BlockError, match="wire model"):
         bench().read_path(pixel, capacitance, "signal", 86e-15, 1.2e-12)
+
+
+def noise_raw(path, names):
+    frequencies = [1e3, 1e6, 1e9]
+    lines = [f"No. Variables: {len(names) + 1}", f"No. Points: {len(frequencies)}", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tV^2/Hz" for index, name in enumerate(names, start=1)]
+    lines.append("Values:")
+    for point, frequency in enumerate(frequencies):
+        lines.append(f" {point}\t{frequency:e}")
+        lines += [f"\t1e-15" for _ in names]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_inputs(tmp_path, names):
+    noise_raw(tmp_path / "pixel_noise.raw", names)
+    pixel = {"noise_fd": 1.2}
+    path = {"tau_closed": 20e-9, "r_sel": 1000.0, "r_seg": 1000.0, "c_hold": 400e-15}
+    return tmp_path, pixel, path, 27.0, 1.2
+
+
+def test_noise_without_device_spectra_fails(tmp_path):
+    with pytest.raises(blocks.BlockError, match="no device spectrum"):
+        bench().noise_parts(*noise_inputs(tmp_path, ["onoise_spectrum", "inoise_spectrum"]))
+
+
+def test_noise_without_one_part_fails(tmp_path):
+    names = ["onoise_spectrum", "onoise_xpix.xsf.msky130", "onoise_xwire.x0.r", "onoise_xsink.xm1a1.m"]
+    with pytest.raises(blocks.BlockError, match="xbias"):
+        bench().noise_parts(*noise_inputs(tmp_path, names))
+
+
+def test_noise_with_every_part_sums_them(tmp_path):
+    names = ["onoise_spectrum", "onoise_xpix.xsf.msky130", "onoise_xwire.x0.r", "onoise_xsink.xm1a1.m",
+             "onoise_xbias.r1"]
+    parts = bench().noise_parts(*noise_inputs(tmp_path, names))
+    assert parts["sf"] > 0 and parts["switch"] > 0 and parts["sink"] > 0 and parts["ktc"] > 0
