@@ -19,6 +19,9 @@ except ImportError:
     sys.exit("plot_column: needs matplotlib (pip install matplotlib==3.11.2)")
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import run_name  # noqa: E402
+
 DECK = ROOT / "build/signoff/altseg.sim.column/spec/column/tt/run.sp"
 WORK = ROOT / "build/plots/column"
 PNG = ROOT / "doc/column_rows.png"
@@ -106,7 +109,7 @@ def read_data(path):
     return waves
 
 
-def plot(waves, png):
+def plot(waves, png, name):
     time = waves["time"] * 1e6
     keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
     start = ROW_STARTS[30]
@@ -123,7 +126,7 @@ def plot(waves, png):
     bus.set_ylim(0, 2.45)
     bus.set_ylabel("V")
     bus.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=4, frameon=False, fontsize=8.5)
-    bus.set_title("column bench, tt, segment extracted", pad=22)
+    bus.set_title(f"{name}, segment extracted", pad=22, fontsize=10)
 
     # rows and their CDS readings
     for row, row_start in ROW_STARTS.items():
@@ -167,8 +170,12 @@ def main():
     parser.add_argument("--out", type=Path, default=PNG, metavar="PNG", help="PNG to write")
     arguments = parser.parse_args()
 
+    try:
+        name = run_name.describe(arguments.deck, "column", "tt")
+    except run_name.RunNameError as error:
+        sys.exit(f"plot_column: {error}")
     waves = simulate(arguments.deck.resolve(), arguments.work.resolve())
-    plot(waves, arguments.out)
+    plot(waves, arguments.out, name)
     print(f"plot_column: wrote {arguments.out}")
 
 

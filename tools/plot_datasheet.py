@@ -11,6 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import run_name  # noqa: E402
 import settle_time  # noqa: E402
 
 LIMITS = ROOT / "signoff/altseg.limits.toml"
@@ -76,11 +78,11 @@ def view(run, bench, corner):
     return f"schematic, {' and '.join(extracted)} extracted"
 
 
-def shown(run):
+def shown(run, bench, corners):
     try:
-        return str(run.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(run.resolve())
+        return run_name.describe(run, bench, corners)
+    except run_name.RunNameError as error:
+        raise PlotError(str(error)) from error
 
 
 def numbers(fields, path, number):
@@ -292,8 +294,8 @@ def plot_transfer(run, out):
     difference.set_ylabel("model minus\ntransistors (mV)", fontsize=8.5)
     difference.set_xlabel("charge on the photodiode (ke-)")
     difference.grid(color="0.9")
-    caption(figure, f"tools/plot_datasheet.py, run {shown(run)}: model bench at {SWING_CORNER} (model), "
-                    f"swing bench at {SWING_CORNER} ({swing_view})")
+    caption(figure, f"tools/plot_datasheet.py: {shown(run, 'model', SWING_CORNER)} (model), "
+                    f"and swing bench at {SWING_CORNER} ({swing_view})")
     figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.14)
     save(figure, out / "datasheet_transfer.png")
 
@@ -340,7 +342,7 @@ def plot_settling(run, out, corners):
     axes[0][0].set_ylabel("bright minus dark (mV)")
     axes[1][0].set_ylabel("error against final (mV)")
     views = sorted({record[4] for record in records})
-    caption(figure, f"tools/plot_datasheet.py, run {shown(run)}: compare bench at {', '.join(corners)} "
+    caption(figure, f"tools/plot_datasheet.py: {shown(run, 'compare', corners)} "
                     f"({'; '.join(views)}); grey band within {band * 1e3:g} mV of the final level")
     figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.15)
     save(figure, out / "datasheet_settling.png")
@@ -381,7 +383,7 @@ def plot_noise(run, out, corners):
     axis.set_title("read noise by part, an estimate from .noise plus kT/C", fontsize=10.5)
     axis.grid(axis="y", color="0.92")
     axis.set_axisbelow(True)
-    caption(figure, f"tools/plot_datasheet.py, run {shown(run)}: noise bench at {', '.join(corners)} "
+    caption(figure, f"tools/plot_datasheet.py: {shown(run, 'noise', corners)} "
                     f"({'; '.join(sorted(views))}); parts add in power to the read noise")
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.14)
     save(figure, out / "datasheet_noise.png")
@@ -423,7 +425,7 @@ def plot_wake(run, out, corners):
     percent.legend(frameon=False, fontsize=7.5, loc="lower right")
     for axis in (current, percent):
         axis.grid(color="0.93")
-    caption(figure, f"tools/plot_datasheet.py, run {shown(run)}: sink bench at {', '.join(corners)} "
+    caption(figure, f"tools/plot_datasheet.py: {shown(run, 'sink', corners)} "
                     f"({'; '.join(sorted(views))}); grey band is the {ceiling:g}% limit")
     figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.14)
     save(figure, out / "datasheet_wake.png")
