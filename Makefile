@@ -1,17 +1,26 @@
 # altseg build and checks
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/altseg.toml
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all tables logic column bench test signoff plots layout layout-plots crossings convergence datasheet clean
+.PHONY: all venv tables logic column bench test signoff plots layout layout-plots crossings convergence datasheet clean
 
 all: tables
 
+# the pinned Python packages, in a venv that also sees the system's own (the klayout module)
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 tables: build/tables/switch_ron.csv
 
-build/tables/switch_ron.csv: tools/tables.py
+build/tables/switch_ron.csv: tools/tables.py | venv
 	$(PYTHON) tools/tables.py --out build/tables
 
 # the sequencer and decoder as a Verilator library for the column bench's d_cosim instance
@@ -25,13 +34,17 @@ build/logic/column_logic.so: $(LOGIC_SOURCES)
 	cd build/logic && ngspice -b vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/logic/vlnggen.log; exit 1; }
 
+# the column read at one corner, about 20 minutes at tt; signoff's own output goes to build/column_CORNER.log
 column: tables layout logic
-	$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER)
+	@echo "column bench at $(CORNER), about 20 minutes"
+	@$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER) > build/column_$(CORNER).log 2>&1 || { cat build/column_$(CORNER).log; exit 1; }
+	@grep "^row " build/column_$(CORNER).log || true
+	@$(PYTHON) tools/column_table.py build/signoff/$(basename $(notdir $(CONFIG))).sim.column/spec/column/$(CORNER) --corner $(CORNER)
 
 bench: tables layout logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: tables layout logic
@@ -40,7 +53,7 @@ signoff: tables layout logic
 plots:
 	$(PYTHON) tools/plot_column.py
 
-layout:
+layout: venv
 	$(PYTHON) layout/segment.py --out build/gds/segment.gds
 
 layout-plots: layout

@@ -270,17 +270,19 @@ stretch row `model_inl`, which is not met and gates nothing. The plot
 scripts (`tools/plot_column.py`, `tools/plot_datasheet.py`) also need matplotlib, which CI does
 not install.
 
-On a fresh clone:
+On a fresh clone, the first two commands do all the set-up that they need, starting with the
+pinned Python packages of `requirements.txt` in `build/venv` (`make venv`):
 
 ```
+make column      # builds the tables, the layout and the logic, reads the column at typical (about
+                 # 20 minutes) and prints the read, the settle errors and the power as a table
+make test        # the project's own tests (pytest)
 make layout      # draws the segment into build/gds/segment.gds
 make logic       # builds the sequencer and decoder for the column bench's d_cosim (Verilator)
-make column      # builds the tables and the layout, and runs the column read at typical
-make test        # the project's own tests (pytest)
 ```
 
-`bash .ci/run` is what CI runs: it installs the pinned Python packages, builds the tables and the
-layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
+`bash .ci/run` is what CI runs: it installs the pinned Python packages with `make venv`, builds the
+tables and the layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
 `make test`. In the run named under Results it took 65 minutes on 8 cores and 452 CPU-minutes,
 above the project's aim of 30 minutes and about 60 CPU-minutes. Most of it goes to the column
 bench (six 27 us transients a corner), the 90 offset samples and the history bench at reltol 1e-5.
