@@ -429,7 +429,7 @@ def gate_charge_deck(header, netlist_text, netlist, groups, gate_level, stop=120
     are the gate and ground, and every other node of a device must be in the map.
     """
     devices = subckt_devices(netlist_text, "sink", [prefix for prefix, _ in groups.values()])
-    lines = [f"altseg model: charge onto the sink's mirror gate as EN rises, each device group apart",
+    lines = ["altseg model: charge onto the sink's mirror gate as EN rises, each device group apart",
              *includes(header, netlist)]
     for name, (prefix, moves) in groups.items():
         lines.append(f"Vg_{name} g_{name} 0 {gate_level:.6f}")
