@@ -147,9 +147,9 @@ def wake(folder, header, netlist_text, netlist, sink, vdd, enable_at):
     parameters["cascode_charge"] = parameters["cascode_step"] * sink["cascode_capacitance"]
 
     # M1 leaves triode as VX rises to its on level, and Md's channel forms as ENB falls
-    groups = {"m1": ("XM1", {"VX": (sink["off_vx"], sink["on_vx"])}),
-              "md": ("XMd", {"ENB": (vdd, 0.0)})}
-    text = blocks.gate_charge_deck(header, netlist_text, netlist, groups, sink["on_gate"])
+    groups = {"m1": "XM1", "md": "XMd"}
+    moves = {"VX": (sink["off_vx"], sink["on_vx"]), "ENB": (vdd, 0.0), "EN": (0.0, vdd)}
+    text = blocks.gate_charge_deck(header, netlist_text, netlist, groups, moves, sink["on_gate"])
     charges = blocks.values(blocks.run(folder, "gate_charge", text), [f"{name}_charge" for name in groups],
                             "gate charge")
     parameters["charges"] = {name: charges[f"{name}_charge"] for name in groups}

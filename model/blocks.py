@@ -421,21 +421,21 @@ def subckt_devices(text, subckt, prefixes):
     return found
 
 
-def gate_charge_deck(header, netlist_text, netlist, groups, gate_level, stop=120e-9, at=20e-9):
+def gate_charge_deck(header, netlist_text, netlist, groups, moves, gate_level, stop=120e-9, at=20e-9):
     """Each group of the sink's devices alone, its gate held at gate_level by a source of its own,
     its other nodes moved from their EN-low to their EN-high levels: the charge into the held gate.
 
-    groups maps a name to (instance prefix, {node: (low level, high level)}); VG and VSS of the sink
-    are the gate and ground, and every other node of a device must be in the map.
+    groups maps a name to an instance prefix, and moves maps a sink node to its (EN low, EN high)
+    levels; VG and VSS of the sink are the gate and ground, and every other node of a device must
+    be in moves.
     """
-    devices = subckt_devices(netlist_text, "sink", [prefix for prefix, _ in groups.values()])
+    devices = subckt_devices(netlist_text, "sink", list(groups.values()))
     lines = ["altseg model: charge onto the sink's mirror gate as EN rises, each device group apart",
              *includes(header, netlist)]
-    for name, (prefix, moves) in groups.items():
+    levels = {node.upper(): level for node, level in moves.items()}
+    for name, prefix in groups.items():
         lines.append(f"Vg_{name} g_{name} 0 {gate_level:.6f}")
-        for node, (low, high) in moves.items():
-            lines.append(f"V{name}_{node.lower()} {name}_{node.lower()} 0 pwl(0 {low:.6f} {at * 1e9:.3f}n {low:.6f}"
-                         f" {at * 1e9 + 1:.3f}n {high:.6f})")
+        moved = set()
         for fields in devices[prefix]:
             nodes = []
             for node in fields[1:5]:
@@ -443,11 +443,16 @@ def gate_charge_deck(header, netlist_text, netlist, groups, gate_level, stop=120
                     nodes.append(f"g_{name}")
                 elif node.upper() == "VSS":
                     nodes.append("0")
-                elif node.upper() in {key.upper() for key in moves}:
+                elif node.upper() in levels:
                     nodes.append(f"{name}_{node.lower()}")
+                    moved.add(node.upper())
                 else:
-                    raise BlockError(f"sink device {fields[0]} has node {node}, which the {name} test does not set")
+                    raise BlockError(f"sink device {fields[0]} has node {node}, which the gate-charge test does not set")
             lines.append(" ".join([f"{fields[0]}_{name}"] + nodes + fields[5:]))
+        for node in sorted(moved):
+            low, high = levels[node]
+            lines.append(f"V{name}_{node.lower()} {name}_{node.lower()} 0 pwl(0 {low:.6f} {at * 1e9:.3f}n {low:.6f}"
+                         f" {at * 1e9 + 1:.3f}n {high:.6f})")
     lines += [".options method=gear reltol=1e-5", *control(), f"tran 0.05n {stop * 1e9:.1f}n"]
     for name in groups:
         lines += [f"meas tran q_{name} integ i(vg_{name}) from=0 to={stop * 1e9:.1f}n"]

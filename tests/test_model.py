@@ -318,3 +318,28 @@ def test_noise_with_every_part_sums_them(tmp_path):
              "onoise_xbias.r1"]
     parts = bench().noise_parts(*noise_inputs(tmp_path, names))
     assert parts["sf"] > 0 and parts["switch"] > 0 and parts["sink"] > 0 and parts["ktc"] > 0
+
+
+SINK = """.subckt sink OUT IBIAS EN ENB VDD VSS
+XM1a1 VX VG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XM1a2 VX VG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XMd ENB VG ENB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.8 l=1
+.ends sink
+"""
+
+
+def test_gate_charge_deck_takes_each_group_alone():
+    moves = {"VX": (0.01, 0.15), "ENB": (3.3, 0.0), "EN": (0.0, 3.3)}
+    text = blocks.gate_charge_deck("h.spice", SINK, "n.spice", {"m1": "XM1", "md": "XMd"}, moves, 0.88)
+    assert "XM1a1_m1 m1_vx g_m1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1" in text
+    assert "XMd_md md_enb g_md md_enb 0" in text
+    assert "Vm1_vx m1_vx 0 pwl(0 0.010000" in text and "Vmd_enb md_enb 0 pwl(0 3.300000" in text
+    assert "Vm1_en " not in text and "Vmd_vx " not in text
+    assert "meas tran q_m1 integ i(vg_m1)" in text and "print value_md_charge" in text
+
+
+def test_gate_charge_deck_fails_on_a_node_it_does_not_set():
+    with pytest.raises(blocks.BlockError, match="VX"):
+        blocks.gate_charge_deck("h.spice", SINK, "n.spice", {"m1": "XM1"}, {"ENB": (3.3, 0.0)}, 0.88)
+    with pytest.raises(blocks.BlockError, match="no device XM9"):
+        blocks.gate_charge_deck("h.spice", SINK, "n.spice", {"m9": "XM9"}, {"VX": (0.0, 0.1)}, 0.88)
