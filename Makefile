@@ -34,12 +34,12 @@ build/logic/column_logic.so: $(LOGIC_SOURCES)
 	cd build/logic && ngspice -b vlnggen $(addprefix $(CURDIR)/,$(LOGIC_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/logic/vlnggen.log; exit 1; }
 
-# the column read at one corner, about 20 minutes at tt; signoff's own output goes to build/column_CORNER.log
+# the column read at one corner, about 20 minutes at tt; signoff's own rows go to build/column_CORNER.log
 column: tables layout logic
 	@echo "column bench at $(CORNER), about 20 minutes"
 	@$(SIGNOFF) sim $(CONFIG) column --corner $(CORNER) > build/column_$(CORNER).log 2>&1 || { cat build/column_$(CORNER).log; exit 1; }
-	@grep "^row " build/column_$(CORNER).log || true
 	@$(PYTHON) tools/column_table.py build/signoff/$(basename $(notdir $(CONFIG))).sim.column/spec/column/$(CORNER) --corner $(CORNER)
+	@echo "every row of the bench: build/column_$(CORNER).log"
 
 bench: tables layout logic
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

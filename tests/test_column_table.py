@@ -22,7 +22,9 @@ def test_table_holds_each_figure_with_its_row(tmp_path):
     lines = text.splitlines()
     assert len(lines) == 6
     assert "406.1" in lines[1] and "at least 300" in lines[1]
-    assert "61.7" in lines[5] and "at most 70" in lines[5]
+    assert "61.7" in lines[5] and "at most 70" in lines[5] and lines[5].endswith("met")
+    values["power_uw"] = 75.0
+    assert column_table.table(values, column_table.limits("tt"), "tt").splitlines()[5].endswith("missed")
 
 
 def test_a_missing_figure_fails(tmp_path):

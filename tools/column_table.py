@@ -48,18 +48,21 @@ def limits(corner):
         bench, _, name = row["figure"].partition(".")
         if bench != "column" or name not in SHOWN or corner not in row.get("corners", [corner]):
             continue
-        bound = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
-        bounds[name] = (row["name"], bound)
+        if "min" in row:
+            bounds[name] = (row["name"], f"at least {row['min']:g}", lambda value, least=row["min"]: value >= least)
+        else:
+            bounds[name] = (row["name"], f"at most {row['max']:g}", lambda value, most=row["max"]: value <= most)
     return bounds
 
 
 def table(values, bounds, corner):
-    header = ("figure", "unit", corner, "row", "limit")
+    header = ("figure", "unit", corner, "row", "limit", "")
     body = []
     for name in SHOWN:
         unit = name.rsplit("_", 1)[1].replace("uw", "uW").replace("mv", "mV")
-        row, bound = bounds.get(name, ("", ""))
-        body.append((LABELS[name], unit, f"{values[name]:.4g}", row, bound))
+        row, bound, holds = bounds.get(name, ("", "", None))
+        verdict = "" if holds is None else ("met" if holds(values[name]) else "missed")
+        body.append((LABELS[name], unit, f"{values[name]:.4g}", row, bound, verdict))
     widths = [max(len(line[index]) for line in [header, *body]) for index in range(len(header))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
                      for line in [header, *body])
