@@ -213,6 +213,7 @@ Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
 + v(xseg0.xpix30_fd) v(xseg0.xpix31_fd) v(xseg1.xpix0_fd)
++ v(xpd30.xwell.charge) v(xpd31.xwell.charge) v(xpd32.xwell.charge)
 + i(vsup) i(vddl) v(vsup) v(vddl)
 + v(in_rst30) v(in_rst31) v(in_rst32) v(in_tx30) v(in_tx31) v(in_tx32) v(in_shr) v(in_shs) v(in_en)
 
@@ -234,6 +235,10 @@ let cds = v(outr) - v(outs)
 meas tran cds30 find cds at=25.350u
 meas tran cds31 find cds at=26.350u
 meas tran cds32 find cds at=27.350u
+meas tran left30 find v(xpd30.xwell.charge) at=24.950u
+meas tran held31 find v(xpd31.xwell.charge) at=25.790u
+meas tran left31 find v(xpd31.xwell.charge) at=25.950u
+meas tran left32 find v(xpd32.xwell.charge) at=26.950u
 let p_sup = v(vsup)*i(vsup)
 let p_log = v(vddl)*i(vddl)
 meas tran vdd_w avg p_sup from=25.400u to=27.400u
@@ -268,6 +273,15 @@ let margin_en32 = en_start32 - shs_open32
 let margin_en_ns = 0.5e9*(margin_en31 + margin_en32 - abs(margin_en31 - margin_en32))
 echo "signal_mv = $&signal_mv"
 echo "dark_mv = $&dark_mv"
+* photodiode charge node, 1 V for 10,000 e-
+let held31_e = 1e4*held31
+let left30_e = 1e4*left30
+let left31_e = 1e4*left31
+let left32_e = 1e4*left32
+echo "held31_e = $&held31_e"
+echo "left30_e = $&left30_e"
+echo "left31_e = $&left31_e"
+echo "left32_e = $&left32_e"
 echo "power_uw = $&power_uw"
 echo "bus_reset_far_v = $&bus_far"
 echo "bus_reset_near_v = $&bus_near"
@@ -292,6 +306,9 @@ meas tran cds31 find cds at=26.350u
 meas tran cds32 find cds at=27.350u
 let settle_step_mv = 1000*(cds31 - cds32)
 echo "settle_step_mv = $&settle_step_mv"
+meas tran settle_left31 find v(xpd31.xwell.charge) at=25.950u
+let settle_left_e = 1e4*settle_left31
+echo "settle_left_e = $&settle_left_e"
 meas tran nominal_r31 find v(outr) at=25.820u
 meas tran nominal_s31 find v(outs) at=26.300u
 meas tran nominal_r32 find v(outr) at=26.820u

@@ -1,26 +1,30 @@
 * pinned photodiode, bench model
-.subckt ppd PD VSS params: ne=0 tstart=0 tlen=100n cpd=3f cfloor=2f vpin=1.5 vsmooth=10m
 
-* charge reservoir
-* Charge is a softplus of the voltage below a knee 5 vsmooth under vpin: the capacitance is cpd
-* below the knee and vanishes above it, so the empty well holds under 2 e- at 1.5 V and TX
-* empties it completely. 3 fF takes 12,000 e- (1.92 fC) down to about 0.8 V. The charge form of
-* the behavioural capacitor is used because a B-source with ddt() diverged in ngspice 45.
-Cwell PD VSS Q='-cpd*vsmooth*ln(1+exp((vpin-5*vsmooth-v(PD))/vsmooth))'
+* well with a light input
+* The stored electrons are the voltage of node charge on 1.602 fF, so 1 V is 10,000 e-, and
+* benches read them there. The well's potential is vpin less the charge over cpd, so the well holds
+* no charge above vpin. PD is the PD-side end of TX's channel, not the well, and no source holds it:
+* TX's coupling moves PD alone and never reaches the well.
+* Electrons leave the well at the charge over ttr while PD lies above both the well's potential and
+* vbar, so an emptied well supplies none. vbar stands for the barrier under TX when it is off: the
+* floating PD sits at 0.3 to 1.0 V after TX falls (tt), so a well filled below vbar cannot spill into
+* it during the exposure. With PD under 1.05 V the gate lets under 1e-7 of the charge leave in 1 ms,
+* so nothing drains over a long exposure. FD must stay above vbar for a complete transfer.
+* Rwell gives the charge a DC path; its time constant is 1,600 s.
+.subckt ppd_light PD LIGHT VSS params: cpd=3f vpin=1.5 vbar=1.2 ttr=2n vsmooth=5m
+Cwell charge VSS 1.602f
+Rwell charge VSS 1e18
+Vlight LIGHT VSS 0
+Flight charge VSS Vlight 1
+Btransfer PD sense I = {v(charge)*1.602f/ttr
++ /(1 + exp(min((vbar + vsmooth*ln(1 + exp(min((vpin - v(charge)*1.602f/cpd - vbar)/vsmooth, 60))) - v(PD))/vsmooth, 200)))}
+Vsense sense VSS 0
+Fempty charge VSS Vsense 1
+.ends ppd_light
 
-* depleted-well floor
-* The kit's TX couples its PD-side overlap (0.32 fF/um) into PD. With no capacitance above the
-* knee, an empty PD rose with the TX gate and TX never turned on, so about 4,500 e- stayed behind.
-* 2 fF holds the rise to about 0.45 V. Its charge moves with each transfer but comes back to the
-* same level at TX's end, so every read after a shutter pulse delivers exactly the integrated
-* charge. Benches pulse TX with RST high before integration, as a rolling shutter does.
-Cfloor PD VSS {cfloor}
-
-* pinning level, corner far below the band of interest
-Rpin PD pin 1T
-Vpin pin VSS {vpin}
-
-* photocurrent, trapezoid with 1 ns ramps, area exactly ne electrons
-Iphoto PD VSS PWL({tstart} 0 {tstart+1n} {ne*1.602e-19/(tlen-1n)}
+* well with its own photocurrent, a trapezoid with 1 ns ramps and an area of exactly ne electrons
+.subckt ppd PD VSS params: ne=0 tstart=0 tlen=100n cpd=3f vpin=1.5
+Xwell PD light VSS ppd_light cpd={cpd} vpin={vpin}
+Iphoto light VSS PWL({tstart} 0 {tstart+1n} {ne*1.602e-19/(tlen-1n)}
 + {tstart+tlen-1n} {ne*1.602e-19/(tlen-1n)} {tstart+tlen} 0)
 .ends ppd
