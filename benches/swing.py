@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Linear CDS swing: a charge ramp on segment 0, and the output at which the gain from FD has fallen 10%."""
+"""Linear CDS swing in charge: a charge ramp on segment 0, and the output, counted from the dark read, where the gain from charge has fallen 10%."""
 
 import argparse
 import os
@@ -47,16 +47,20 @@ def deck(header, netlist, charges):
     includes += [f".include {ROOT}/benches/lib/{name}.sp" for name in BENCH_MODELS]
     events30 = [(FIRST_ROW_US + 2 * index, previous) for index, (_, previous, _) in enumerate(pairs)]
     events31 = [(FIRST_ROW_US + 2 * index + 1, charge) for index, (_, _, charge) in enumerate(pairs)]
+    # Every measure has a name of its own, so a failed one leaves its point out instead of
+    # repeating the last value, and read_points then fails on the count.
     measures = []
     for index, (history, _, charge) in enumerate(pairs):
         if history == "warm":
             continue
         row_b = FIRST_ROW_US + 2 * index + 1
         measures += [
-            f"meas tran fd_reset find v(xcol.xseg0.xpix31_fd) at={row_b + 0.39:.2f}u",
-            f"meas tran fd_signal find v(xcol.xseg0.xpix31_fd) at={row_b + 0.87:.2f}u",
-            f"meas tran cds find cdsout at={row_b + 0.95:.2f}u",
-            f"echo \"point {index} {charge} $&fd_reset $&fd_signal $&cds\" >> swing_points_{history}.txt",
+            f"meas tran fd_reset_{index} find v(xcol.xseg0.xpix31_fd) at={row_b + 0.39:.2f}u",
+            f"meas tran fd_signal_{index} find v(xcol.xseg0.xpix31_fd) at={row_b + 0.87:.2f}u",
+            f"meas tran cds_{index} find cdsout at={row_b + 0.95:.2f}u",
+            f"meas tran left_{index} find v(xpd31.charge) at={row_b + 0.55:.2f}u",
+            f"echo \"point {index} {charge} $&fd_reset_{index} $&fd_signal_{index} $&cds_{index} $&left_{index}\""
+            f" >> swing_points_{history}.txt",
         ]
     return "\n".join([
         "altseg swing: charge ramp on pixel 31 of segment 0, each read after a dark or a saturated row",
@@ -65,13 +69,13 @@ def deck(header, netlist, charges):
         "Vsup vsup 0 pwl(0 0 100n {vdd})",
         "Vddl vddl 0 pwl(0 0 100n {vdd_logic})",
         f"Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={{t0}} pairs={len(pairs)}",
-        "Xpd30 pd30 0 ppd ne=0",
-        "Xpd31 pd31 0 ppd ne=0",
-        *photocurrent("Iq30", "pd30", events30),
-        *photocurrent("Iq31", "pd31", events31),
+        "Xpd30 pd30 light30 0 ppd_light",
+        "Xpd31 pd31 light31 0 ppd_light",
+        *photocurrent("Iq30", "light30", events30),
+        *photocurrent("Iq31", "light31", events31),
         "Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd31 outr outs near vsup vddl one_segment",
         ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",
-        ".save v(outr) v(outs) v(xcol.xseg0.xpix31_fd)",
+        ".save v(outr) v(outs) v(xcol.xseg0.xpix31_fd) v(xpd31.charge)",
         ".control",
         "set num_threads=1",
         f"tran 0.5n {last_row_b + 1:.2f}u 0 10n",
@@ -83,7 +87,8 @@ def deck(header, netlist, charges):
     ])
 
 
-def read_points(path, count):
+def read_points(path, charges):
+    """(charge, FD step, CDS output, electrons left) of each ramp point, in the ramp's order."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -93,45 +98,56 @@ def read_points(path, count):
         fields = line.split()
         if not fields:
             continue
-        if fields[0] != "point" or len(fields) != 6:
+        if fields[0] != "point" or len(fields) != 7:
             raise SwingError(f"unparsed line in {path}: {line}")
         try:
-            charge, fd_reset, fd_signal, cds = (float(field) for field in fields[2:])
+            charge, fd_reset, fd_signal, cds, left = (float(field) for field in fields[2:])
         except ValueError as error:
             raise SwingError(f"unparsed line in {path}: {line}") from error
-        points.append((charge, fd_reset - fd_signal, cds))
-    if len(points) != count:
-        raise SwingError(f"{path} holds {len(points)} of {count} ramp points")
+        if any(value != value for value in (charge, fd_reset, fd_signal, cds, left)):
+            raise SwingError(f"unparsed line in {path}: {line}")
+        points.append((charge, fd_reset - fd_signal, cds, left * 1e4))
+    if len(points) != len(charges):
+        raise SwingError(f"{path} holds {len(points)} of {len(charges)} ramp points")
+    if [point[0] for point in points] != [float(charge) for charge in charges]:
+        raise SwingError(f"{path} holds charges out of the ramp's order")
     return points
 
 
 def linear_swing(points, drop=GAIN_DROP):
-    """Output (V) at which the incremental gain from the FD step to the CDS output falls by drop.
+    """Output from the dark read (V), charge (e-) and small-signal gain (V/e-) where the gain from charge falls by drop.
 
-    points are (charge, fd_step, output) in rising charge. The small-signal gain is that of the first
-    interval; the gain of each later interval is placed at its midpoint output, and the crossing of
-    (1 - drop) times the small-signal gain is interpolated between midpoints.
+    points are (charge, output) in rising charge from 0 e-, the dark read. The small-signal gain is
+    that of the first interval; the gain of each later interval is placed at its midpoint, and the
+    crossing of (1 - drop) times the small-signal gain is interpolated between midpoints.
     """
     if len(points) < 3:
         raise SwingError("the ramp needs at least three points")
+    if points[0][0] != 0:
+        raise SwingError("the ramp must start with the dark read at 0 e-")
     if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
         raise SwingError("the charges of the ramp must rise")
+    dark = points[0][1]
     gains = []
-    for (_, step0, out0), (_, step1, out1) in zip(points, points[1:]):
-        if step1 - step0 <= 0:
-            gains.append((0.5 * (out0 + out1), 0.0))
-        else:
-            gains.append((0.5 * (out0 + out1), (out1 - out0) / (step1 - step0)))
-    small_signal = gains[0][1]
+    for (charge0, out0), (charge1, out1) in zip(points, points[1:]):
+        gains.append((0.5 * (charge0 + charge1), 0.5 * (out0 + out1) - dark, (out1 - out0) / (charge1 - charge0)))
+    small_signal = gains[0][2]
     if small_signal <= 0:
         raise SwingError("the first step of the ramp has no positive gain")
     threshold = (1 - drop) * small_signal
-    for (mid0, gain0), (mid1, gain1) in zip(gains, gains[1:]):
+    for (charge0, mid0, gain0), (charge1, mid1, gain1) in zip(gains, gains[1:]):
         if gain1 < threshold:
-            if gain0 == gain1:
-                return mid1, small_signal
-            return mid0 + (threshold - gain0) * (mid1 - mid0) / (gain1 - gain0), small_signal
+            share = 1.0 if gain0 == gain1 else (threshold - gain0) / (gain1 - gain0)
+            return mid0 + share * (mid1 - mid0), charge0 + share * (charge1 - charge0), small_signal
     raise SwingError("the gain never fell by 10% over the ramp, so the ramp must go further")
+
+
+def worse_of(swings):
+    """The history whose swing is the smaller, with its (output, charge, gain)."""
+    if not swings:
+        raise SwingError("no history was read")
+    history = min(swings, key=lambda name: swings[name][0])
+    return history, swings[history]
 
 
 def main(argv=None):
@@ -156,21 +172,31 @@ def main(argv=None):
     if result.returncode != 0:
         print(f"swing: ngspice failed, see {folder / 'swing.log'}", file=sys.stderr)
         return 1
-    swings = {}
+    swings, reads = {}, {}
     try:
         for history in HISTORIES:
-            points = read_points(folder / f"swing_points_{history}.txt", len(charges))
-            swings[history] = (linear_swing(points), points)
+            reads[history] = read_points(folder / f"swing_points_{history}.txt", charges)
+            swings[history] = linear_swing([(charge, output) for charge, _, output, _ in reads[history]])
+        worst, (output, full_well, gain) = worse_of(swings)
     except SwingError as error:
         print(f"swing: {error}", file=sys.stderr)
         return 1
-    for history, ((swing, gain), points) in swings.items():
-        for charge, step, output in points:
-            print(f"# after a {history} row, {charge:.0f} e-: FD step {step * 1e3:.1f} mV, CDS output {output * 1e3:.1f} mV")
-        print(f"out_{history}_mv = {swing * 1e3:.1f}")
-        print(f"gain_fd_{history} = {gain:.4f}")
-    worst = min(swing for (swing, _), _ in swings.values())
-    print(f"out_mv = {worst * 1e3:.1f}")
+    for history, points in reads.items():
+        dark = points[0][2]
+        for charge, step, cds, left in points:
+            print(f"# after a {history} row, {charge:.0f} e-: FD step {step * 1e3:.1f} mV, CDS output "
+                  f"{(cds - dark) * 1e3:.1f} mV from the dark read, {left:.1f} e- left after TX")
+        print(f"out_{history}_mv = {swings[history][0] * 1e3:.1f}")
+        print(f"full_well_{history}_e = {swings[history][1]:.0f}")
+        print(f"gain_{history}_uv_per_e = {swings[history][2] * 1e6:.2f}")
+        print(f"dark_{history}_mv = {dark * 1e3:.2f}")
+    below = [(charge, left) for points in reads.values() for charge, _, _, left in points if 0 < charge <= full_well]
+    print(f"# worse history: {worst}")
+    print(f"full_well_e = {full_well:.0f}")
+    print(f"gain_uv_per_e = {gain * 1e6:.2f}")
+    print(f"left_max_e = {max(left for points in reads.values() for _, _, _, left in points):.2f}")
+    print(f"left_max_pct = {max(100 * left / charge for charge, left in below):.4f}")
+    print(f"out_mv = {output * 1e3:.1f}")
     return 0
 
 
