@@ -40,7 +40,7 @@ Xconv_dark in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in
 + pd30_conv_dark pd_conv_dark outr_conv_dark outs_conv_dark near_conv_dark vsup vddl conventional
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outs_seg) v(outs_seg_dark) v(outs_conv) v(outs_conv_dark)
+.save v(outs_seg) v(outs_seg_dark) v(outs_conv) v(outs_conv_dark) v(xpd_seg.xwell.charge) v(xpd_conv.xwell.charge)
 
 .control
 set num_threads=1
@@ -54,5 +54,14 @@ tran 0.5n $&stop 0 10n
 let seg = v(outs_seg) - v(outs_seg_dark)
 let conv = v(outs_conv) - v(outs_conv_dark)
 wrdata compare_outs.txt seg conv
+
+* electrons left in each bright photodiode after TX, 1 V for 10,000 e-
+let after_tx = start + 550n
+meas tran left_seg find v(xpd_seg.xwell.charge) at=$&after_tx
+meas tran left_conv find v(xpd_conv.xwell.charge) at=$&after_tx
+let left_seg_e = 1e4*left_seg
+let left_conv_e = 1e4*left_conv
+echo "left_seg_e = $&left_seg_e"
+echo "left_conv_e = $&left_conv_e"
 .endc
 .end

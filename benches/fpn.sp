@@ -26,7 +26,7 @@ Xpd pd 0 ppd ne=0
 Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31_fd)
+.save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31_fd) v(xpd.xwell.charge)
 
 .control
 set num_threads=1
@@ -38,6 +38,8 @@ tran 0.5n $&stop 0 10n
 let cds = v(outr) - v(outs)
 meas tran dark find cds at=$&sample
 meas tran fd_reset find v(xcol.xseg0.xpix31_fd) at=$&before_tx
+let after_tx = start + 550n
+meas tran left find v(xpd.xwell.charge) at=$&after_tx
 let half = supply/2
 let tenth = supply/10
 meas tran shr_open when v(xcol.shr)=$&half fall=1 td=$&after_reset
@@ -47,6 +49,8 @@ let margin_tx_ns = 1e9*(tx_start - shr_open)
 echo "offset_mv = $&offset_mv"
 echo "margin_tx_ns = $&margin_tx_ns"
 echo "fd_reset_v = $&fd_reset"
+let left_e = 1e4*left
+echo "left_e = $&left_e"
 
 * threshold shifts that the sample drew
 * The kit's combined models, which the sign-off simulates, draw mismatch of the 5 V devices and the

@@ -21,15 +21,15 @@ Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en
 * A read's charge is collected from 150 to 250 ns into its row. Pairs 1 to 3 read 0 e- and pairs 5 to 7
 * read 12,000 e- after a dark, a 12,000 e- and a saturated row; pairs 4 and 8 read the same after 12,000 e-
 * collected from 600 to 700 ns before the shutter, which refills FD; pair 10 reads 0 e- after a saturated read.
-Xpd30 pd30 0 ppd ne=0
-Xpd31 pd31 0 ppd ne=0
-Iq30 pd30 0 pwl(0 0
+Xpd30 pd30 light30 0 ppd_light
+Xpd31 pd31 light31 0 ppd_light
+Iq30 light30 0 pwl(0 0
 + 26.55u 0 26.551u {nb*1.602e-19/99n} 26.649u {nb*1.602e-19/99n} 26.65u 0
 + 28.55u 0 28.551u {ns*1.602e-19/99n} 28.649u {ns*1.602e-19/99n} 28.65u 0
 + 34.55u 0 34.551u {nb*1.602e-19/99n} 34.649u {nb*1.602e-19/99n} 34.65u 0
 + 36.55u 0 36.551u {ns*1.602e-19/99n} 36.649u {ns*1.602e-19/99n} 36.65u 0
 + )
-Iq31 pd31 0 pwl(0 0
+Iq31 light31 0 pwl(0 0
 + 31.00u 0 31.001u {nb*1.602e-19/99n} 31.099u {nb*1.602e-19/99n} 31.10u 0
 + 33.55u 0 33.551u {nb*1.602e-19/99n} 33.649u {nb*1.602e-19/99n} 33.65u 0
 + 35.55u 0 35.551u {nb*1.602e-19/99n} 35.649u {nb*1.602e-19/99n} 35.65u 0
@@ -45,7 +45,7 @@ Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in
 * the 12,000 e- reads after a dark and after a bright row differed by 1.2 mV, with 1e-5 by 0.4 mV,
 * and the read itself moved 12 mV between the two (scratch copy of this deck, tt, extracted).
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(xcol.xseg0.xpix31_fd)
+.save v(outr) v(outs) v(xcol.xseg0.xpix31_fd) v(xpd31.charge)
 
 .control
 set num_threads=1
@@ -73,6 +73,19 @@ meas tran read9 find cds at=42.35u
 meas tran fd9 find v(xcol.xseg0.xpix31_fd) at=41.79u
 meas tran read10 find cds at=44.35u
 meas tran fd10 find v(xcol.xseg0.xpix31_fd) at=43.79u
+
+* electrons left in the photodiode after each judged read's TX, 1 V for 10,000 e-; the largest is
+* taken over the reads of 0 and 12,000 e-
+meas tran left1 find v(xpd31.charge) at=25.95u
+meas tran left2 find v(xpd31.charge) at=27.95u
+meas tran left3 find v(xpd31.charge) at=29.95u
+meas tran left4 find v(xpd31.charge) at=31.95u
+meas tran left5 find v(xpd31.charge) at=33.95u
+meas tran left6 find v(xpd31.charge) at=35.95u
+meas tran left7 find v(xpd31.charge) at=37.95u
+meas tran left8 find v(xpd31.charge) at=39.95u
+meas tran left9 find v(xpd31.charge) at=41.95u
+meas tran left10 find v(xpd31.charge) at=43.95u
 
 * the largest difference between reads of the same charge
 let dark_reads = vector(4)
@@ -106,5 +119,21 @@ echo "lag_bright_mv = $&lag_bright_mv"
 echo "lag_mv = $&lag_mv"
 echo "fd_spread_mv = $&fd_spread_mv"
 echo "lag_saturated_mv = $&lag_saturated_mv"
+let left_reads = vector(9)
+let left_reads[0] = 1e4*left1
+let left_reads[1] = 1e4*left2
+let left_reads[2] = 1e4*left3
+let left_reads[3] = 1e4*left4
+let left_reads[4] = 1e4*left5
+let left_reads[5] = 1e4*left6
+let left_reads[6] = 1e4*left7
+let left_reads[7] = 1e4*left8
+let left_reads[8] = 1e4*left10
+let left_max_e = vecmax(abs(left_reads))
+let left_bright_e = 1e4*left5
+let left_saturated_e = 1e4*left9
+echo "left_bright_e = $&left_bright_e"
+echo "left_saturated_e = $&left_saturated_e"
+echo "left_max_e = $&left_max_e"
 .endc
 .end

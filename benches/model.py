@@ -166,13 +166,16 @@ def fd_curve(folder, header, netlist, vdd):
     charges = list(range(0, CHARGE + 1, CURVE_STEP))
     text, starts = blocks.fd_curve_deck(header, netlist, charges)
     blocks.run(folder, "fd_curve", text)
-    times, (fd, tx) = blocks.table(folder / "fd_curve.txt", ["v(xseg0.xpix31_fd)", "v(tx)"])
-    resets, signals = [], []
+    times, (fd, tx, well) = blocks.table(folder / "fd_curve.txt", ["v(xseg0.xpix31_fd)", "v(tx)", "v(xpd.charge)"])
+    resets, signals, left = [], [], []
     for charge, start in zip(charges, starts):
         if blocks.at(times, tx, start + 470e-9) < vdd / 2 or blocks.at(times, tx, start + 870e-9) > vdd / 10:
             raise BlockError(f"TX did not pulse in the row of {charge} e- at {start * 1e6:.2f} us")
         resets.append((charge, blocks.at(times, fd, start + 390e-9)))
         signals.append((charge, blocks.at(times, fd, start + 870e-9)))
+        left.append(1e4 * blocks.at(times, well, start + 550e-9))
+    # photodiode's charge node, 1 V for 10,000 e-
+    print(f"model_curve_left_max_e = {max(abs(value) for value in left):.2f}")
     return resets, signals
 
 

@@ -441,8 +441,8 @@ def fd_curve_deck(header, netlist, charges, first_row=3e-6):
               "Xpdidle pdidle 0 ppd ne=0",
               "Xseg0"]
     lines += [f"+ {' '.join(pins[index:index + 16])}" for index in range(0, len(pins), 16)] + ["+ segment"]
-    lines += ["Xpd pd 0 ppd ne=0",
-              "Iq pd 0 pwl(" + " ".join(light) + ")",
+    lines += ["Xpd pd light 0 ppd_light",
+              "Iq light 0 pwl(" + " ".join(light) + ")",
               "Xrd rd vpix vddl vsup 0 reset_drain",
               "* resistance only: the levels are read after the bus has settled",
               f"Xwire {wires} near bus_wire drawn=32",
@@ -450,10 +450,10 @@ def fd_curve_deck(header, netlist, charges, first_row=3e-6):
               "Xbias ibias vsup 0 ibias",
               "Xsink near ibias en enb vsup 0 sink",
               ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",
-              ".save v(xseg0.xpix31_fd) v(tx)",
+              ".save v(xseg0.xpix31_fd) v(tx) v(xpd.charge)",
               *control(),
               f"tran 0.5n {(starts[-1] + 1e-6) * 1e9:.1f}n {(starts[1] - 100e-9) * 1e9:.1f}n 10n",
-              "wrdata fd_curve.txt v(xseg0.xpix31_fd) v(tx)",
+              "wrdata fd_curve.txt v(xseg0.xpix31_fd) v(tx) v(xpd.charge)",
               ".endc", ".end", ""]
     return "\n".join(lines), starts[1:]
 
@@ -506,9 +506,9 @@ def read_deck(header, netlist, charge, last_pair=22.4e-6, pairs=2):
             lines.append(pwl(f"Vjudged_{name}", f"in_{name}", f"timeline_{name}", phases[name]))
         else:
             lines.append(f"Vjudged_{name} in_{name} timeline_{name} 0")
-    lines += [f"Iq30 pd30 0 pwl(0 0 {collect * 1e9:.3f}n 0 {collect * 1e9 + 1:.3f}n {amplitude:.6e}"
+    lines += [f"Iq30 light30 0 pwl(0 0 {collect * 1e9:.3f}n 0 {collect * 1e9 + 1:.3f}n {amplitude:.6e}"
               f" {collect * 1e9 + 15:.3f}n {amplitude:.6e} {collect * 1e9 + 16:.3f}n 0)",
-              "Xpd30 pd30 0 ppd ne=0",
+              "Xpd30 pd30 light30 0 ppd_light",
               "Xpd31 pd31 0 ppd ne=0",
               "Xcol " + " ".join(f"in_{name}" for name in names) + " pd30 pd31 outr outs near vsup vddl one_segment",
               ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",

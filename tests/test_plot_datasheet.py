@@ -66,7 +66,7 @@ def test_missing_model_ramp_stops_the_script(tmp_path, capsys):
 
 def test_swing_points_give_charge_and_output(tmp_path):
     path = tmp_path / "swing_points_dark.txt"
-    path.write_text("point 2 0 2.70 2.70 0.031\npoint 4 2000 2.70 2.57 0.128\n")
+    path.write_text("point 2 0 2.70 2.70 0.031 0.0\npoint 4 2000 2.70 2.57 0.128 0.0\n")
     assert plot_datasheet.read_swing_points(path) == [(0, 0.031), (2000, 0.128)]
 
 

@@ -117,7 +117,7 @@ def read_model_transfer(path):
 
 
 def read_swing_points(path):
-    """(charge in e-, CDS output in V) of the swing bench's lines 'point INDEX CHARGE FD_RESET FD_SIGNAL CDS'."""
+    """(charge in e-, CDS output in V) of the swing bench's lines 'point INDEX CHARGE FD_RESET FD_SIGNAL CDS LEFT'."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -127,9 +127,9 @@ def read_swing_points(path):
         fields = line.split()
         if not fields:
             continue
-        if fields[0] != "point" or len(fields) != 6:
+        if fields[0] != "point" or len(fields) != 7:
             raise PlotError(f"{path} line {number} is not a ramp point: {line}")
-        charge, _, _, cds = numbers(fields[2:], path, number)
+        charge, _, _, cds, _ = numbers(fields[2:], path, number)
         points.append((charge, cds))
     if len(points) < 2:
         raise PlotError(f"{path} holds fewer than two points")
