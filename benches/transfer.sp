@@ -9,7 +9,7 @@ altseg transfer: electrons left in the photodiode after TX at 0 e-, 12,000 e- an
 .include $ROOT/benches/lib/one_segment.sp
 .include $ROOT/benches/lib/row_phases.sp
 
-* full well: the charge at the swing's 10% gain point, ss_cold
+* the full-well case reads 24,000 e-, above the full well at the swing's 10% gain point (ss_cold)
 .param nb=12000 nfull=24000 t0=25.4u
 
 Vsup vsup 0 pwl(0 0 100n {vdd})
