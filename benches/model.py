@@ -21,6 +21,8 @@ import noise_post  # noqa: E402
 import settle_time  # noqa: E402
 
 CHARGE = 20000
+# the INL ramp's top: the full well, the swing's 10% gain point at ss_cold (6,013 e-), rounded down
+FULL_WELL = 6000
 CURVE_STEP = 2500
 RAMP_STEPS = 64
 BRIGHT = 12000
@@ -163,7 +165,7 @@ def wake(folder, sink, vdd, enable_at):
 
 def fd_curve(folder, header, netlist, vdd):
     """FD's reset and signal levels for each charge of the curve, from the pixel block's reads."""
-    charges = list(range(0, CHARGE + 1, CURVE_STEP))
+    charges = sorted(set(range(0, CHARGE + 1, CURVE_STEP)) | {FULL_WELL})
     text, starts = blocks.fd_curve_deck(header, netlist, charges)
     blocks.run(folder, "fd_curve", text)
     times, (fd, tx, well) = blocks.table(folder / "fd_curve.txt", ["v(xseg0.xpix31_fd)", "v(tx)", "v(xpd.charge)"])
@@ -278,7 +280,7 @@ def main():
         worst_pct = settling.settle_error([(signal_time, read["signal_settle"]), (reset_time, read["reset_settle"])])
 
         wake_parameters, wake_error, block_wake = wake(folder, sink, vdd, enable_at)
-        outputs = cds_transfer(resets, signals, follower_transfer, CHARGE)
+        outputs = cds_transfer(resets, signals, follower_transfer, FULL_WELL)
         inl_end_point, inl_best_fit = transfer.inl(outputs)
         with open(folder / "model_transfer.csv", "w") as table:
             table.write("charge_e,cds_v\n")
