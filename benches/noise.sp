@@ -63,7 +63,7 @@ Rprobe_enb xcol.enb 0 1G
 Itest 0 outr dc 0 ac 0
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
-.save v(outr) v(outs) v(near) v(xcol.xseg0.xpix31_fd)
+.save v(outr) v(outs) v(near) v(xcol.xseg0.xpix31_fd) v(xpd.xwell.charge)
 + v(xcol.xseg0.xpix31_sfs) v(xcol.xseg0.lbus) v(xcol.g0) i(v.xcol.vsink)
 
 .control
@@ -92,6 +92,11 @@ meas tran bright find cds at=$sample
 let gain = 1e6*(bright - $dark)/2000
 set gain = "$&gain"
 echo "gain_uv_per_e = $&gain"
+* electrons left in the photodiode after the bright read's TX, 1 V for 10,000 e-
+let after_tx = start + 550n
+meas tran bright_left find v(xpd.xwell.charge) at=$&after_tx
+let bright_left_e = 1e4*bright_left
+echo "bright_left_e = $&bright_left_e"
 
 * operating point of the dark signal phase, FD held at its transient level
 alterparam ne=0
