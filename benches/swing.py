@@ -194,8 +194,8 @@ def main(argv=None):
     print(f"# worse history: {worst}")
     print(f"full_well_e = {full_well:.0f}")
     print(f"gain_uv_per_e = {gain * 1e6:.2f}")
-    print(f"left_max_e = {max(left for points in reads.values() for _, _, _, left in points):.2f}")
-    print(f"left_max_pct = {max(100 * left / charge for charge, left in below):.4f}")
+    print(f"left_ramp_max_e = {max(abs(left) for points in reads.values() for _, _, _, left in points):.2f}")
+    print(f"left_to_full_well_pct = {max(100 * abs(left) / charge for charge, left in below):.4f}")
     print(f"out_mv = {output * 1e3:.1f}")
     return 0
 
