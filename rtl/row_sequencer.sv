@@ -77,8 +77,12 @@ module row_sequencer (
             sel         <= 1'b1;
             clamp       <= next_count <= 7'd6;
             rst         <= next_count <= 7'd5;
-            rd          <= (next_count >= 7'd1 && next_count <= 7'd2) || (next_count >= 7'd89 && next_count <= 7'd92);
-            shr         <= next_count <= 7'd39;
+            // The shutter has no RD pulse: its RST with the pixel supply high empties the
+            // photodiode, and the pulse cost as much charge on the pixel supply as the read's.
+            rd          <= next_count >= 7'd1 && next_count <= 7'd2;
+            // SHR falls a clock before TX rises, because SHR runs along the bottom of the array
+            // and reaches the far column 6 to 9 ns after the near one, more than TX's slow edge gave.
+            shr         <= next_count <= 7'd38;
             tx          <= next_count >= 7'd40 && next_count <= 7'd47;
             shs         <= next_count >= 7'd49 && next_count <= 7'd87;
             en          <= next_count <= 7'd88;

@@ -118,8 +118,10 @@ Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 
 Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
-Xrd rd pnear vddl vsup 0 reset_drain
-Xclamp clamp near vddl 0 bus_clamp
+* low rail that takes the hard reset's and the clamp's charge, ideal here
+Vlow vlow 0 pwl(0 0 100n {vdd_logic})
+Xrd rd pnear vlow vsup 0 reset_drain
+Xclamp clamp near vlow 0 bus_clamp
 * ADC input, 100 fF as 2 units of 5.5u x 4.275u, 2 fF/um2 on (5.5+0.15) x (4.275+0.15) um2 = 50.0 fF each
 Xadcr1 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 Xadcr2 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275

@@ -2,22 +2,20 @@
 * Rows come in pairs: in row A pixel 30 is read and pixel 31 shuttered, in row B the other way round.
 * The last row B starts at T0. The sink's enable runs in every row, and each read of pixel 31
 * follows a real read of pixel 30, as in the array where the row above was read just before.
-* A shutter (RST 890 to 990 ns, TX 900 to 980 ns, pixel supply low 890 to 930 ns) comes after the
-* signal sample, so the charge it empties into the pixel supply never meets the reset of the row
-* being read. A pixel's charge is therefore collected in its read row, from 150 to 250 ns.
-* The pixel supply stays low until TX is fully on, so the shutter leaves the photodiode at one level
-* whatever it held before.
+* A shutter (RST 890 to 990 ns, TX 900 to 980 ns) comes after the signal sample, so the charge it
+* empties into the pixel supply never meets the reset of the row being read. A pixel's charge is
+* therefore collected in its read row, from 150 to 250 ns. The shutter has no hard reset of its
+* own: RST with the pixel supply high empties the photodiode, and the read's hard reset sets FD.
 .subckt row_phases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
 + params: t0=24.4u pairs=2
 .param ta={t0-(2*pairs-1)*1u} tb={t0-(2*pairs-2)*1u}
 
 * column phases, every row
-Vshr in_shr 0 pulse(0 {vdd_logic} {ta} 1n 1n 399n 1u {2*pairs})
+Vshr in_shr 0 pulse(0 {vdd_logic} {ta} 1n 1n 389n 1u {2*pairs})
 Vshs in_shs 0 pulse(0 {vdd_logic} {ta+490n} 1n 1n 389n 1u {2*pairs})
 Ven in_en 0 pulse(0 {vdd_logic} {ta} 1n 1n 889n 1u {2*pairs})
 Vseg in_seg 0 pulse(0 {vdd_logic} {ta} 1n 1n 999n 1u {2*pairs})
-Vrd in_rd rd_shutter pulse(0 {vdd_logic} {ta+10n} 1n 1n 19n 1u {2*pairs})
-Vrd_shutter rd_shutter 0 pulse(0 {vdd_logic} {ta+890n} 1n 1n 39n 1u {2*pairs})
+Vrd in_rd 0 pulse(0 {vdd_logic} {ta+10n} 1n 1n 19n 1u {2*pairs})
 Vclamp in_clamp 0 pulse(0 {vdd_logic} {ta} 1n 1n 69n 1u {2*pairs})
 
 * pixel 30, read in rows A and shuttered at the end of rows B
