@@ -80,12 +80,13 @@ module row_sequencer (
             // The shutter has no RD pulse: its RST with the pixel supply high empties the
             // photodiode, and the pulse cost as much charge on the pixel supply as the read's.
             rd          <= next_count >= 7'd1 && next_count <= 7'd2;
-            // SHR falls a clock before TX rises, because SHR runs along the bottom of the array
-            // and reaches the far column 6 to 9 ns after the near one, more than TX's slow edge gave.
-            shr         <= next_count <= 7'd38;
+            // SHR falls three clocks before TX rises and EN two clocks after SHS falls, because the
+            // column phases run along the bottom of the array from one side and reach the far
+            // column 12 to 17 ns after the near one, SHS about 5 ns later than EN.
+            shr         <= next_count <= 7'd36;
             tx          <= next_count >= 7'd40 && next_count <= 7'd47;
             shs         <= next_count >= 7'd49 && next_count <= 7'd87;
-            en          <= next_count <= 7'd88;
+            en          <= next_count <= 7'd89;
             shutter_rst <= next_count >= 7'd89 && next_count <= 7'd98;
             shutter_tx  <= next_count >= 7'd90 && next_count <= 7'd97;
         end

@@ -11,9 +11,9 @@
 .param ta={t0-(2*pairs-1)*1u} tb={t0-(2*pairs-2)*1u}
 
 * column phases, every row
-Vshr in_shr 0 pulse(0 {vdd_logic} {ta} 1n 1n 389n 1u {2*pairs})
+Vshr in_shr 0 pulse(0 {vdd_logic} {ta} 1n 1n 369n 1u {2*pairs})
 Vshs in_shs 0 pulse(0 {vdd_logic} {ta+490n} 1n 1n 389n 1u {2*pairs})
-Ven in_en 0 pulse(0 {vdd_logic} {ta} 1n 1n 889n 1u {2*pairs})
+Ven in_en 0 pulse(0 {vdd_logic} {ta} 1n 1n 899n 1u {2*pairs})
 Vseg in_seg 0 pulse(0 {vdd_logic} {ta} 1n 1n 999n 1u {2*pairs})
 Vrd in_rd 0 pulse(0 {vdd_logic} {ta+10n} 1n 1n 19n 1u {2*pairs})
 Vclamp in_clamp 0 pulse(0 {vdd_logic} {ta} 1n 1n 69n 1u {2*pairs})
