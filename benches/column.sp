@@ -2,6 +2,7 @@ altseg column read: dark row 30, bright row 31 (segment 0), dark row 32 (segment
 
 .include $ROOT/cells/segment.spice
 .include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/segment_off.sp
 .include $ROOT/benches/lib/driver.sp
@@ -106,17 +107,17 @@ Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
 Xl_en l_en en enb vddl vsup 0 level_shifter
 Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter
 Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter
-Xw_rst30 w_rst30 rst30 row_wire c=0
-Xw_rst31 w_rst31 rst31 row_wire c=0
-Xw_rst32 w_rst32 rst32 row_wire c=0
-Xw_tx30 w_tx30 tx30 row_wire c=0
-Xw_tx31 w_tx31 tx31 row_wire c=0
-Xw_tx32 w_tx32 tx32 row_wire c=0
-Xw_sel30 w_sel30 sel30 row_wire c=0
-Xw_sel31 w_sel31 sel31 row_wire c=0
-Xw_sel32 w_sel32 sel32 row_wire c=0
-Xw_seg0 w_seg0 seg0 row_wire c=0
-Xw_seg1 w_seg1 seg1 row_wire c=0
+Xw_rst30 w_rst30 rst30 row_wire cnom=0
+Xw_rst31 w_rst31 rst31 row_wire cnom=0
+Xw_rst32 w_rst32 rst32 row_wire cnom=0
+Xw_tx30 w_tx30 tx30 row_wire cnom=0
+Xw_tx31 w_tx31 tx31 row_wire cnom=0
+Xw_tx32 w_tx32 tx32 row_wire cnom=0
+Xw_sel30 w_sel30 sel30 row_wire cnom=0
+Xw_sel31 w_sel31 sel31 row_wire cnom=0
+Xw_sel32 w_sel32 sel32 row_wire cnom=0
+Xw_seg0 w_seg0 seg0 row_wire cnom=0
+Xw_seg1 w_seg1 seg1 row_wire cnom=0
 
 * photodiodes: row 31 collects 150 to 250 ns into its read row, after its shutter; idle pixels sit empty
 Xpd30 pd30 0 ppd ne=0
@@ -224,6 +225,9 @@ set edges_checked_total = 0
 
 * nominal read at 12,000 e-
 tran 0.5n 27.420u 0 10n
+set wire_instance = xwire
+set wire_name = bus_wire
+source $ROOT/benches/lib/wire_report.ngs
 meas tran logic_supply find v(vddl) at=20u
 let logichalf = logic_supply/2
 set edge_half = "$&logichalf"

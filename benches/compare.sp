@@ -2,6 +2,7 @@ altseg against a conventional column: settling of the bright-minus-dark read on 
 
 .include $ROOT/cells/segment.spice
 .include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/segment_off.sp
 .include $ROOT/benches/lib/driver.sp
@@ -51,6 +52,12 @@ set wr_vecnames
 * that its signal sample takes.
 let stop = start + 879n
 tran 0.5n $&stop 0 10n
+set wire_instance = xseg.xwire
+set wire_name = bus_wire
+source $ROOT/benches/lib/wire_report.ngs
+set wire_instance = xconv.xwire
+set wire_name = conventional_wire
+source $ROOT/benches/lib/wire_report.ngs
 let seg = v(outs_seg) - v(outs_seg_dark)
 let conv = v(outs_conv) - v(outs_conv_dark)
 wrdata compare_outs.txt seg conv

@@ -2,6 +2,7 @@ altseg column offset: one dark row on segment 0, for the fixed-seed mismatch run
 
 .include $ROOT/cells/segment.spice
 .include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/segment_off.sp
 .include $ROOT/benches/lib/driver.sp
@@ -35,6 +36,9 @@ let sample = start + 950n
 let before_tx = start + 390n
 let after_reset = start + 300n
 tran 0.5n $&stop 0 10n
+set wire_instance = xcol.xwire
+set wire_name = bus_wire
+source $ROOT/benches/lib/wire_report.ngs
 let cds = v(outr) - v(outs)
 meas tran dark find cds at=$&sample
 meas tran fd_reset find v(xcol.xseg0.xpix31_fd) at=$&before_tx

@@ -2,6 +2,7 @@ altseg history: the same charges read after dark, bright and saturated rows, and
 
 .include $ROOT/cells/segment.spice
 .include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/segment_off.sp
 .include $ROOT/benches/lib/driver.sp
@@ -50,6 +51,9 @@ Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in
 .control
 set num_threads=1
 tran 0.5n 44.4u 0 10n
+set wire_instance = xcol.xwire
+set wire_name = bus_wire
+source $ROOT/benches/lib/wire_report.ngs
 let cds = v(outr) - v(outs)
 
 * each judged read of pixel 31, and FD at its reset sample

@@ -220,12 +220,14 @@ def main():
         # netlist capacitance, for the checks on the simulated capacitance
         try:
             netlist_text = Path(netlist).read_text()
-            wire_text = (blocks.LIBRARY / "bus_wire.sp").read_text()
             column_text = (blocks.LIBRARY / "one_segment.sp").read_text()
         except OSError as error:
             raise BlockError(f"cannot read {error.filename}: {error.strerror}") from error
         extracted = blocks.wiring_capacitance(netlist_text, "segment", ["GBUS", "lbus"])
-        r_wire_model, c_wire_model = blocks.wire_model(wire_text, blocks.drawn_sections(column_text))
+        drawn = blocks.drawn_sections(column_text)
+        wire = blocks.values(blocks.run(folder, "wire", blocks.wire_deck(header, netlist, drawn)), ["r", "c"], "wire")
+        positive(wire, ["r", "c"], "wire")
+        r_wire_model, c_wire_model = wire["r"], wire["c"]
 
         read = transistor_read(folder, header, netlist, vdd)
         levels = read["levels"]
@@ -310,8 +312,10 @@ def main():
         print(f"model_g_follower_{name}_us = {path['g_follower'] * 1e6:.3f}")
         print(f"model_tau_open_{name}_ns = {path['tau_open'] * 1e9:.3f}")
         print(f"model_tau_closed_{name}_ns = {path['tau_closed'] * 1e9:.3f}")
-    print(f"# netlists: extracted GBUS and LBUS wiring {extracted * 1e15:.1f} fF, wire model "
-          f"{c_wire_model * 1e15:.1f} fF and {r_wire_model:.1f} ohm")
+    print(f"# extracted GBUS and LBUS wiring {extracted * 1e15:.1f} fF; the bus wire at this corner, "
+          f"its {drawn} drawn sections without capacitance:")
+    print(f"bus_wire_r_ohm = {r_wire_model:.1f}")
+    print(f"bus_wire_c_ff = {c_wire_model * 1e15:.1f}")
     print(f"block_clamped_bus_v = {pixel['clamped_bus']:.5f}")
     print(f"block_reset_bus_v = {pixel['reset_bus']:.5f}")
     print(f"block_tx_bus_v = {pixel['tx_bus']:.5f}")

@@ -2,6 +2,7 @@ altseg read noise at the signal phase: an estimate from .noise plus kT/C
 
 .include $ROOT/cells/segment.spice
 .include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/segment_off.sp
 .include $ROOT/benches/lib/driver.sp
@@ -77,6 +78,9 @@ set stop = "$&stop"
 set sample = "$&sample"
 set signal_phase = "$&signal_phase"
 tran 0.5n $stop 0 10n
+set wire_instance = xcol.xwire
+set wire_name = bus_wire
+source $ROOT/benches/lib/wire_report.ngs
 let cds = v(outr) - v(outs)
 meas tran dark find cds at=$sample
 meas tran fd_level find v(xcol.xseg0.xpix31_fd) at=$signal_phase

@@ -1,5 +1,6 @@
 altseg sink: single and periodic wake against the held-on current, and disabled leakage
 
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/ibias.sp

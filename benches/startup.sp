@@ -1,6 +1,7 @@
 altseg start-up: both supply orders, fast and slow ramps, states once both supplies are up
 
 .include $ROOT/benches/lib/ppd.sp
+.include $ROOT/benches/lib/wires.sp
 .include $ROOT/benches/lib/bus_wire.sp
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/benches/lib/ibias.sp

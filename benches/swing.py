@@ -3,13 +3,15 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH_MODELS = ["ppd", "bus_wire", "segment_off", "driver", "ibias", "one_segment", "row_phases"]
+BENCH_MODELS = ["ppd", "wires", "bus_wire", "segment_off", "driver", "ibias", "one_segment", "row_phases"]
 GAIN_DROP = 0.10
+WIRE_LINE = re.compile(r"^bus_wire_(r_ohm|c_ff) = [-+0-9.eE]+$")
 ELECTRON = 1.602e-19
 HISTORIES = {"dark": 0, "saturated": 30000}
 WARM_PAIRS = 2
@@ -75,6 +77,9 @@ def deck(header, netlist, charges):
         ".control",
         "set num_threads=1",
         f"tran 0.5n {last_row_b + 1:.2f}u 0 10n",
+        "set wire_instance = xcol.xwire",
+        "set wire_name = bus_wire",
+        f"source {ROOT}/benches/lib/wire_report.ngs",
         "let cdsout = v(outr) - v(outs)",
         *measures,
         ".endc",
@@ -156,6 +161,10 @@ def main(argv=None):
     if result.returncode != 0:
         print(f"swing: ngspice failed, see {folder / 'swing.log'}", file=sys.stderr)
         return 1
+    wire = [line.strip() for line in result.stdout.splitlines() if WIRE_LINE.match(line.strip())]
+    if len(wire) != 2:
+        print(f"swing: the bus wire's R and C were not printed, see {folder / 'swing.log'}", file=sys.stderr)
+        return 1
     swings = {}
     try:
         for history in HISTORIES:
@@ -171,6 +180,7 @@ def main(argv=None):
         print(f"gain_fd_{history} = {gain:.4f}")
     worst = min(swing for (swing, _), _ in swings.values())
     print(f"out_mv = {worst * 1e3:.1f}")
+    print("\n".join(wire))
     return 0
 
 

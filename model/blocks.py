@@ -33,6 +33,9 @@ class BlockError(ModelError):
 
 
 def includes(header, netlist, *models):
+    # the bus and row wires are sections of wires.sp at the corner
+    if {"bus_wire", "driver"} & set(models):
+        models = ("wires",) + models
     lines = [f".include {header}", f".include {netlist}"]
     return lines + [f".include {LIBRARY / name}.sp" for name in models]
 
@@ -574,15 +577,25 @@ def wiring_capacitance(text, subckt, nets):
     return total
 
 
-def wire_model(text, drawn):
-    """Section resistance and the capacitance of the undrawn sections of the bus wire model."""
-    match = re.search(r"^\.param\s+rsection=(\S+)\s+csection=(\S+)\s*$", text, re.MULTILINE)
-    if not match:
-        raise BlockError("the bus wire model has no '.param rsection=... csection=...' line")
-    resistance, capacitance = number(match.group(1)), number(match.group(2))
-    if resistance <= 0 or capacitance <= 0:
-        raise BlockError("the bus wire model's section values must be positive")
-    return 32 * resistance, (32 - drawn) * capacitance
+def wire_deck(header, netlist, drawn):
+    """The bus wire alone at the corner, DRAWN sections without capacitance as in the column decks:
+    its total resistance from a DC source at one end with the other grounded, and its capacitance
+    from an AC source with the other end open."""
+    ends = " ".join(f"r{index}" for index in range(1, 32))
+    opens = " ".join(f"c{index}" for index in range(1, 32))
+    lines = ["altseg model: the bus wire alone at the corner",
+             *includes(header, netlist, "bus_wire"),
+             "Vr r0 0 dc 1",
+             f"Xr r0 {ends} 0 bus_wire drawn={drawn}",
+             "Vc c0 0 dc 0 ac 1",
+             f"Xc c0 {opens} cnear bus_wire drawn={drawn}",
+             *control(),
+             "op"]
+    lines += report("r", "-1/i(vr)")
+    lines += ["ac lin 1 1k 1k"]
+    lines += report("c", "-imag(i(vc))/(2*pi*1e3)")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def drawn_sections(text):

@@ -215,11 +215,11 @@ def test_extracted_wiring_is_summed_and_a_negative_capacitor_fails():
         blocks.wiring_capacitance(text, "segment_garbled", ["GBUS"])
 
 
-def test_wire_model_is_read():
-    text = ".subckt bus_wire A B\n.param rsection=94.08 csection=32.7f\n.ends\n"
-    assert blocks.wire_model(text, 1) == pytest.approx((32 * 94.08, 31 * 32.7e-15))
-    with pytest.raises(blocks.BlockError):
-        blocks.wire_model(".param rsection=94.08\n", 1)
+def test_wire_deck_takes_the_drawn_sections():
+    text = blocks.wire_deck("header.spice", "cells.spice", 1)
+    assert "wires.sp" in text and text.index("wires.sp") < text.index("bus_wire.sp")
+    assert text.count("bus_wire drawn=1") == 2
+    assert "print value_r" in text and "print value_c" in text
 
 
 def test_garbled_table_fails(tmp_path):

@@ -8,10 +8,8 @@ Xn2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.
 Xp2 OUT mid VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends driver18
 
-* 7 um of row line at 0.17 fF/um and 0.42 ohm/um, one pi section
-* Rows of a drawn segment take c=0, since the extracted segment holds their line.
-.subckt row_wire A B params: c=0.595f
-Ca A 0 {c}
-Rw A B 2.94
-Cb B 0 {c}
+* 7 um of row line, met3 0.34 um wide as drawn, at 0.17 fF/um nominal, one pi section
+* Rows of a drawn segment take cnom=0, since the extracted segment holds their line.
+.subckt row_wire A B params: cnom=0.17f
+Xw A B wire_m3 w=0.34 l=7 cnom={cnom}
 .ends row_wire

@@ -29,13 +29,13 @@ Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
 Xl_en l_en en enb vddl vsup 0 level_shifter
 Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter
 Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter
-Xw_rst30 w_rst30 rst30 row_wire c=0
-Xw_tx30 w_tx30 tx30 row_wire c=0
-Xw_sel30 w_sel30 sel30 row_wire c=0
-Xw_rst w_rst rst row_wire c=0
-Xw_tx w_tx tx row_wire c=0
-Xw_sel w_sel sel row_wire c=0
-Xw_seg w_seg seg row_wire c=0
+Xw_rst30 w_rst30 rst30 row_wire cnom=0
+Xw_tx30 w_tx30 tx30 row_wire cnom=0
+Xw_sel30 w_sel30 sel30 row_wire cnom=0
+Xw_rst w_rst rst row_wire cnom=0
+Xw_tx w_tx tx row_wire cnom=0
+Xw_sel w_sel sel row_wire cnom=0
+Xw_seg w_seg seg row_wire cnom=0
 
 * idle pixels: one reset after power-up, then FD floats as in the array
 Xpdidle pdidle 0 ppd ne=0
