@@ -7,6 +7,8 @@ altseg column read: dark row 30, bright row 31 (segment 0), dark row 32 (segment
 .include $ROOT/benches/lib/segment_off.sp
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/benches/lib/ibias.sp
+.include $ROOT/benches/lib/supply.sp
+.include $ROOT/benches/lib/array_lines.sp
 
 * row starts; t30 is the first clock of the start row
 .param t30=24.4u t31=25.4u t32=26.4u
@@ -16,8 +18,34 @@ altseg column read: dark row 30, bright row 31 (segment 0), dark row 32 (segment
 .param tpause=1
 
 * supplies ramp so that the level shifters settle
-Vsup vsup 0 pwl(0 0 100n {vdd})
-Vddl vddl 0 pwl(0 0 100n {vdd_logic})
+* VLOW, the low rail that sinks the hard reset's charge, comes up with VDD. It is taken at the logic
+* supply's level of the corner (1.8 V, 1.71 V at the extremes), the hard-reset and clamp level the
+* column was sized for.
+Vsup_src vsup_src 0 pwl(0 0 100n {vdd})
+Vddl_src vddl_src 0 pwl(0 0 100n {vdd_logic})
+Vlow_src vlow_src 0 pwl(0 0 100n {vdd_logic})
+
+* supply networks, one column's share of 1,024
+* VDD: eight pads and bond wires (about 0.1 ohm each with the pad) and the on-chip rail along the
+* 7.2 mm bottom edge, 0.2 ohm in all, with 10 nF of on-chip MOS and MIM decoupling under the rail.
+* VDDL: four pads and a narrower rail, 0.5 ohm, 2 nF; it feeds only level-shifter inputs here.
+* VLOW: eight pads and a wide rail, 0.1 ohm, because it takes the hard reset's peak (about 0.6 mA a
+* column, 0.6 A for the array within 20 ns), and 10 nF. The bond wires' inductance is left out: at
+* these edges it is damped by the rails' resistance.
+.param columns=1024
+Xnet_dd vsup_src vsup_pin supply_share rtotal=0.2 ctotal=10n columns={columns}
+Xnet_ddl vddl_src vddl_pin supply_share rtotal=0.5 ctotal=2n columns={columns}
+Xnet_low vlow_src vlow_pin supply_share rtotal=0.1 ctotal=10n columns={columns}
+
+* pin currents into the column, for the power row; VLOW's reset drain and clamp apart
+Vs_dd vsup_pin vsup 0
+Vs_ddl vddl_pin vddl 0
+Vs_rd vlow_pin vlow_rd 0
+Vs_clamp vlow_pin vlow_clamp 0
+
+* the array lines' own drivers, counted at one column's share
+Vline vline 0 pwl(0 0 100n {vdd})
+Vlinel vlinel 0 pwl(0 0 100n {vdd_logic})
 
 * bench clock, 100 MHz with 0.2 ns edges, rising on every 10 ns from 100 ns before row 30, and
 * stopped for 1 us from tpause in the reference runs
@@ -61,63 +89,91 @@ Vwarm_rst30 in_rst30 seq_rst30 pulse(0 {vdd_logic} 18.4u 1n 1n 59n 1u 6)
 Vwarm_tx30 in_tx30 seq_tx30 pulse(0 {vdd_logic} 18.8u 1n 1n 79n 1u 6)
 Vwarm_sel30 in_sel30 seq_sel30 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 6)
 Vwarm_seg0 in_seg0 seq_seg0 pulse(0 {vdd_logic} 18.4u 1n 1n 999n 1u 6)
-Vwarm_shr in_shr seq_shr pulse(0 {vdd_logic} 18.4u 1n 1n 399n 1u 6)
+Vwarm_shr in_shr seq_shr pulse(0 {vdd_logic} 18.4u 1n 1n 369n 1u 6)
 Vwarm_shs in_shs seq_shs pulse(0 {vdd_logic} 18.89u 1n 1n 389n 1u 6)
-Vwarm_en in_en seq_en pulse(0 {vdd_logic} 18.4u 1n 1n 889n 1u 6)
-Vwarm_rd in_rd rd_shutter pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 6)
-Vwarm_rd_shutter rd_shutter seq_rd pulse(0 {vdd_logic} 19.29u 1n 1n 39n 1u 6)
+Vwarm_en in_en seq_en pulse(0 {vdd_logic} 18.4u 1n 1n 899n 1u 6)
+Vwarm_rd in_rd seq_rd pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 6)
 Vwarm_clamp in_clamp seq_clamp pulse(0 {vdd_logic} 18.4u 1n 1n 69n 1u 6)
 
 * unread rows: one reset after power-up, then FD floats as in the array
 Vrst_idle rst_idle_in 0 pwl(0 0 200n 0 201n {vdd} 260n {vdd} 261n 0)
 Rrst_idle rst_idle_in rst_idle 1k
 
-* 1.8 V drivers
-Xd_rst30 in_rst30 l_rst30 vddl 0 driver18
-Xd_rst31 in_rst31 l_rst31 vddl 0 driver18
-Xd_rst32 in_rst32 l_rst32 vddl 0 driver18
-Xd_tx30 in_tx30 l_tx30 vddl 0 driver18
-Xd_tx31 in_tx31 l_tx31 vddl 0 driver18
-Xd_tx32 in_tx32 l_tx32 vddl 0 driver18
-Xd_sel30 in_sel30 l_sel30 vddl 0 driver18
-Xd_sel31 in_sel31 l_sel31 vddl 0 driver18
-Xd_sel32 in_sel32 l_sel32 vddl 0 driver18
-Xd_seg0 in_seg0 l_seg0 vddl 0 driver18
-Xd_seg1 in_seg1 l_seg1 vddl 0 driver18
-Xd_shr in_shr l_shr vddl 0 driver18
-Xd_shs in_shs l_shs vddl 0 driver18
-Xd_en in_en l_en vddl 0 driver18
+* 1.8 V drivers: the row lines' and column phases' at the array's side, RD's and CLAMP's in the column
+Xd_rst30 in_rst30 l_rst30 vlinel 0 driver18
+Xd_rst31 in_rst31 l_rst31 vlinel 0 driver18
+Xd_rst32 in_rst32 l_rst32 vlinel 0 driver18
+Xd_tx30 in_tx30 l_tx30 vlinel 0 driver18
+Xd_tx31 in_tx31 l_tx31 vlinel 0 driver18
+Xd_tx32 in_tx32 l_tx32 vlinel 0 driver18
+Xd_sel30 in_sel30 l_sel30 vlinel 0 driver18
+Xd_sel31 in_sel31 l_sel31 vlinel 0 driver18
+Xd_sel32 in_sel32 l_sel32 vlinel 0 driver18
+Xd_seg0 in_seg0 l_seg0 vlinel 0 driver18
+Xd_seg1 in_seg1 l_seg1 vlinel 0 driver18
+Xd_shr in_shr l_shr vlinel 0 driver18
+Xd_shs in_shs l_shs vlinel 0 driver18
+Xd_en in_en l_en vlinel 0 driver18
 Xd_rd in_rd l_rd vddl 0 driver18
 Xd_clamp in_clamp l_clamp vddl 0 driver18
 
-* level shifters, row lines through their share of row wire
-Xl_rst30 l_rst30 w_rst30 nc_rst30 vddl vsup 0 level_shifter
-Xl_rst31 l_rst31 w_rst31 nc_rst31 vddl vsup 0 level_shifter
-Xl_rst32 l_rst32 w_rst32 nc_rst32 vddl vsup 0 level_shifter
-Xl_tx30 l_tx30 w_tx30 nc_tx30 vddl vsup 0 level_shifter wpo=0.42 lpo=10
-Xl_tx31 l_tx31 w_tx31 nc_tx31 vddl vsup 0 level_shifter wpo=0.42 lpo=10
-Xl_tx32 l_tx32 w_tx32 nc_tx32 vddl vsup 0 level_shifter wpo=0.42 lpo=10
-Xl_sel30 l_sel30 w_sel30 nc_sel30 vddl vsup 0 level_shifter
-Xl_sel31 l_sel31 w_sel31 nc_sel31 vddl vsup 0 level_shifter
-Xl_sel32 l_sel32 w_sel32 nc_sel32 vddl vsup 0 level_shifter
-Xl_seg0 l_seg0 w_seg0 nc_seg0 vddl vsup 0 level_shifter
-Xl_seg1 l_seg1 w_seg1 nc_seg1 vddl vsup 0 level_shifter
-Xl_shr l_shr shr shrb vddl vsup 0 level_shifter
-Xl_shs l_shs shs shsb vddl vsup 0 level_shifter
-Xl_en l_en en enb vddl vsup 0 level_shifter
+* level shifters and line drivers of the array lines
+* TX's level shifter is no longer starved: the full line's RC sets its edge, and SHR falls three
+* clocks before TX rises (row timeline), so the order no longer rests on a slow TX edge.
+Xl_rst30 l_rst30 d_rst30 nc_rst30 vlinel vline 0 level_shifter
+Xl_rst31 l_rst31 d_rst31 nc_rst31 vlinel vline 0 level_shifter
+Xl_rst32 l_rst32 d_rst32 nc_rst32 vlinel vline 0 level_shifter
+Xl_tx30 l_tx30 d_tx30 nc_tx30 vlinel vline 0 level_shifter
+Xl_tx31 l_tx31 d_tx31 nc_tx31 vlinel vline 0 level_shifter
+Xl_tx32 l_tx32 d_tx32 nc_tx32 vlinel vline 0 level_shifter
+Xl_sel30 l_sel30 d_sel30 nc_sel30 vlinel vline 0 level_shifter
+Xl_sel31 l_sel31 d_sel31 nc_sel31 vlinel vline 0 level_shifter
+Xl_sel32 l_sel32 d_sel32 nc_sel32 vlinel vline 0 level_shifter
+Xl_seg0 l_seg0 d_seg0 nc_seg0 vlinel vline 0 level_shifter
+Xl_seg1 l_seg1 d_seg1 nc_seg1 vlinel vline 0 level_shifter
+Xl_shr l_shr d_shr nc_shr vlinel vline 0 level_shifter
+Xl_shs l_shs d_shs nc_shs vlinel vline 0 level_shifter
+Xl_en l_en d_en nc_en vlinel vline 0 level_shifter
+Xb_rst30 d_rst30 rst30_near vline 0 line_driver wn=8 wp=16
+Xb_rst31 d_rst31 rst31_near vline 0 line_driver wn=8 wp=16
+Xb_rst32 d_rst32 rst32_near vline 0 line_driver wn=8 wp=16
+Xb_tx30 d_tx30 tx30_near vline 0 line_driver wn=8 wp=16
+Xb_tx31 d_tx31 tx31_near vline 0 line_driver wn=8 wp=16
+Xb_tx32 d_tx32 tx32_near vline 0 line_driver wn=8 wp=16
+Xb_sel30 d_sel30 sel30_near vline 0 line_driver wn=8 wp=16
+Xb_sel31 d_sel31 sel31_near vline 0 line_driver wn=8 wp=16
+Xb_sel32 d_sel32 sel32_near vline 0 line_driver wn=8 wp=16
+Xb_seg0 d_seg0 seg0_near vline 0 line_driver wn=8 wp=16
+Xb_seg1 d_seg1 seg1_near vline 0 line_driver wn=8 wp=16
+Xb_shr d_shr shr_near vline 0 line_driver wn=16 wp=32
+Xb_shs d_shs shs_near vline 0 line_driver wn=16 wp=32
+Xb_en d_en en_near vline 0 line_driver wn=16 wp=32
+
+* full lines, the bench's column at the far end (column 1,023); each line's own column is the real
+* pixel or column bottom on its far node
+Xline_rst30 rst30_near rst30 row_line cgate=0.26f far=1
+Xline_rst31 rst31_near rst31 row_line cgate=0.26f far=1
+Xline_rst32 rst32_near rst32 row_line cgate=0.26f far=1
+Xline_tx30 tx30_near tx30 row_line cgate=0.96f far=1
+Xline_tx31 tx31_near tx31 row_line cgate=0.96f far=1
+Xline_tx32 tx32_near tx32 row_line cgate=0.96f far=1
+Xline_sel30 sel30_near sel30 row_line cgate=3.08f far=1
+Xline_sel31 sel31_near sel31 row_line cgate=3.08f far=1
+Xline_sel32 sel32_near sel32 row_line cgate=3.08f far=1
+Xline_seg0 seg0_near seg0 row_line cgate=3.18f far=1
+Xline_seg1 seg1_near seg1 row_line cgate=3.18f far=1
+Xline_shr shr_near shr phase_line cgate=7.3f far=1
+Xline_shs shs_near shs phase_line cgate=7.3f far=1
+Xline_en en_near en phase_line cgate=3.6f far=1
+
+* the column's complements of its phases, and its own RD and CLAMP level shifters
+* RD and CLAMP keep a level shifter in the column, whose draw stands in for the column's share of
+* those lines.
+Xc_shr shr shrb vsup 0 phase_complement
+Xc_shs shs shsb vsup 0 phase_complement
+Xc_en en enb vsup 0 phase_complement
 Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter
 Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter
-Xw_rst30 w_rst30 rst30 row_wire cnom=0
-Xw_rst31 w_rst31 rst31 row_wire cnom=0
-Xw_rst32 w_rst32 rst32 row_wire cnom=0
-Xw_tx30 w_tx30 tx30 row_wire cnom=0
-Xw_tx31 w_tx31 tx31 row_wire cnom=0
-Xw_tx32 w_tx32 tx32 row_wire cnom=0
-Xw_sel30 w_sel30 sel30 row_wire cnom=0
-Xw_sel31 w_sel31 sel31 row_wire cnom=0
-Xw_sel32 w_sel32 sel32 row_wire cnom=0
-Xw_seg0 w_seg0 seg0 row_wire cnom=0
-Xw_seg1 w_seg1 seg1 row_wire cnom=0
 
 * photodiodes: row 31 collects 150 to 250 ns into its read row, after its shutter; idle pixels sit empty
 Xpd30 pd30 0 ppd ne=0
@@ -197,14 +253,15 @@ Xoff31 g31 p31 0 segment_off
 
 * global bus and reset-drain line, segment 0 at the far end
 Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire drawn=2
-Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire drawn=2
+* VPIX is met2 0.26 um in the drawn segment, 71.9 fF of wiring a segment (0.321 fF/um) in its extraction
+Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire drawn=2 w=0.26 cnom=0.321f
 
 * sink and CDS at the near end, ADC input as the CDS load
 Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
-Xrd rd pnear vddl vsup 0 reset_drain
-Xclamp clamp near vddl 0 bus_clamp
+Xrd rd pnear vlow_rd vsup 0 reset_drain
+Xclamp clamp near vlow_clamp 0 bus_clamp
 * ADC input, 100 fF a side as two MIM units that fit the 7 um pitch, each 2 fF/um2 on (5.5+0.15)(4.275+0.15) um2 = 50 fF
 Xadcr1 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 Xadcr2 outr 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
@@ -214,7 +271,8 @@ Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
 + v(xseg0.xpix30_fd) v(xseg0.xpix31_fd) v(xseg1.xpix0_fd)
-+ i(vsup) i(vddl) v(vsup) v(vddl)
++ i(vs_dd) i(vs_ddl) i(vs_rd) i(vs_clamp) i(vline) i(vlinel) v(vsup_src) v(vlow_src) v(vlinel) v(vline)
++ v(vsup_pin) v(vlow_pin) v(p0) v(tx31_near) v(tx32_near) v(shr_near) v(shs_near) v(en_near)
 + v(in_rst30) v(in_rst31) v(in_rst32) v(in_tx30) v(in_tx31) v(in_tx32) v(in_shr) v(in_shs) v(in_en)
 
 .control
@@ -228,7 +286,7 @@ tran 0.5n 27.420u 0 10n
 set wire_instance = xwire
 set wire_name = bus_wire
 source $ROOT/benches/lib/wire_report.ngs
-meas tran logic_supply find v(vddl) at=20u
+meas tran logic_supply find v(vlinel) at=20u
 let logichalf = logic_supply/2
 set edge_half = "$&logichalf"
 set edge_tstop = 27.420u
@@ -238,19 +296,64 @@ let cds = v(outr) - v(outs)
 meas tran cds30 find cds at=25.350u
 meas tran cds31 find cds at=26.350u
 meas tran cds32 find cds at=27.350u
-let p_sup = v(vsup)*i(vsup)
-let p_log = v(vddl)*i(vddl)
-meas tran vdd_w avg p_sup from=25.400u to=27.400u
-meas tran vddl_w avg p_log from=25.400u to=27.400u
+
+* power: each supply's gross draw at the column's pin, at its source's level, over rows 31 and 32
+* A current back into a supply counts as zero and is never taken off a draw. VLOW counts only what
+* it sources (the clamp and the sink's current through it); the charge it takes from the reset
+* drain and the clamp is what a sinking rail is for, and is printed apart. The array lines' drivers
+* count one column's share, 1/1,024 of their gross draw.
+meas tran level_dd find v(vsup_src) at=25u
+meas tran level_ddl find v(vddl_src) at=25u
+meas tran level_low find v(vlow_src) at=25u
+let draw_dd = 0.5*(i(vs_dd) + abs(i(vs_dd)))
+let draw_ddl = 0.5*(i(vs_ddl) + abs(i(vs_ddl)))
+let draw_low = 0.5*(i(vs_rd) + abs(i(vs_rd))) + 0.5*(i(vs_clamp) + abs(i(vs_clamp)))
+let sunk_low = 0.5*(abs(i(vs_rd)) - i(vs_rd)) + 0.5*(abs(i(vs_clamp)) - i(vs_clamp))
+let sunk_rd = 0.5*(abs(i(vs_rd)) - i(vs_rd))
+let sunk_clamp = 0.5*(abs(i(vs_clamp)) - i(vs_clamp))
+let draw_line = 0.5*(abs(i(vline)) - i(vline))
+let draw_linel = 0.5*(abs(i(vlinel)) - i(vlinel))
+meas tran avg_dd avg draw_dd from=25.400u to=27.400u
+meas tran avg_ddl avg draw_ddl from=25.400u to=27.400u
+meas tran avg_low avg draw_low from=25.400u to=27.400u
+meas tran avg_sunk avg sunk_low from=25.400u to=27.400u
+meas tran avg_sunk_clamp avg sunk_clamp from=25.400u to=27.400u
+meas tran avg_line avg draw_line from=25.400u to=27.400u
+meas tran avg_linel avg draw_linel from=25.400u to=27.400u
+meas tran peak_sunk max sunk_low from=25.400u to=27.400u
+meas tran pulse_rd integ sunk_rd from=25.405u to=25.480u
+meas tran vlow_top max v(vlow_pin) from=25.400u to=27.400u
+meas tran vdd_bottom min v(vsup_pin) from=25.400u to=27.400u
+meas tran vpix_far_rst find v(p0) at=25.460u
+let vdd_uw = 1e6*level_dd*avg_dd
+let vddl_uw = 1e6*level_ddl*avg_ddl
+let vlow_uw = 1e6*level_low*avg_low
+let lines_uw = 1e6*(level_dd*avg_line + level_ddl*avg_linel)/1024
+let power_uw = vdd_uw + vddl_uw + vlow_uw + lines_uw
+let vlow_sunk_ua = 1e6*avg_sunk
+let vlow_sunk_clamp_ua = 1e6*avg_sunk_clamp
+let vlow_peak_ma = 1e3*peak_sunk
+let vlow_pulse_pc = 1e12*pulse_rd
+let vlow_rise_mv = 1e3*(vlow_top - level_low)
+let vdd_droop_mv = 1e3*(level_dd - vdd_bottom)
+let vpix_far_drop_mv = 1e3*(level_dd - vpix_far_rst)
 meas tran bus_far find v(g0) at=25.790u
 meas tran bus_near find v(near) at=25.790u
 meas tran fd_reset30 find v(xseg0.xpix30_fd) at=24.790u
 meas tran fd_reset31 find v(xseg0.xpix31_fd) at=25.790u
 meas tran fd_reset32 find v(xseg1.xpix0_fd) at=26.790u
-meas tran supply find v(vsup) at=25u
+meas tran supply find v(vline) at=25u
 let half = supply/2
 let tenth = supply/10
 let ninety = 0.9*supply
+meas tran shr_near31 when v(shr_near)=$&half fall=1 td=25.700u
+meas tran tx_near31 when v(tx31_near)=$&tenth rise=1 td=25.700u
+meas tran shs_near31 when v(shs_near)=$&half fall=1 td=26.200u
+meas tran en_near31 when v(en_near)=$&ninety fall=1 td=26.200u
+meas tran shr_near32 when v(shr_near)=$&half fall=1 td=26.700u
+meas tran tx_near32 when v(tx32_near)=$&tenth rise=1 td=26.700u
+meas tran shs_near32 when v(shs_near)=$&half fall=1 td=27.200u
+meas tran en_near32 when v(en_near)=$&ninety fall=1 td=27.200u
 meas tran shr_open31 when v(shr)=$&half fall=1 td=25.700u
 meas tran tx_start31 when v(tx31)=$&tenth rise=1 td=25.700u
 meas tran shs_open31 when v(shs)=$&half fall=1 td=26.200u
@@ -261,25 +364,52 @@ meas tran shs_open32 when v(shs)=$&half fall=1 td=27.200u
 meas tran en_start32 when v(en)=$&ninety fall=1 td=27.200u
 let signal_mv = 1000*(cds31 - cds32)
 let dark_mv = 1000*cds32
-* The reset-drain and clamp return charge into VDDL; that return is not counted against the draw.
-let vddl_draw = -vddl_w
-let power_uw = 1e6*(-vdd_w + 0.5*(vddl_draw + abs(vddl_draw)))
+
+* sample order at the far column (the bench's own) and at the near column (the lines' first node),
+* each the worse of rows 31 and 32; the row judges the worse of the two columns
 let margin_tx31 = tx_start31 - shr_open31
 let margin_tx32 = tx_start32 - shr_open32
-let margin_tx_ns = 0.5e9*(margin_tx31 + margin_tx32 - abs(margin_tx31 - margin_tx32))
+let margin_tx_far_ns = 0.5e9*(margin_tx31 + margin_tx32 - abs(margin_tx31 - margin_tx32))
+let margin_tx31 = tx_near31 - shr_near31
+let margin_tx32 = tx_near32 - shr_near32
+let margin_tx_near_ns = 0.5e9*(margin_tx31 + margin_tx32 - abs(margin_tx31 - margin_tx32))
+let margin_tx_ns = 0.5*(margin_tx_far_ns + margin_tx_near_ns - abs(margin_tx_far_ns - margin_tx_near_ns))
 let margin_en31 = en_start31 - shs_open31
 let margin_en32 = en_start32 - shs_open32
-let margin_en_ns = 0.5e9*(margin_en31 + margin_en32 - abs(margin_en31 - margin_en32))
+let margin_en_far_ns = 0.5e9*(margin_en31 + margin_en32 - abs(margin_en31 - margin_en32))
+let margin_en31 = en_near31 - shs_near31
+let margin_en32 = en_near32 - shs_near32
+let margin_en_near_ns = 0.5e9*(margin_en31 + margin_en32 - abs(margin_en31 - margin_en32))
+let margin_en_ns = 0.5*(margin_en_far_ns + margin_en_near_ns - abs(margin_en_far_ns - margin_en_near_ns))
+let shr_skew_ns = 1e9*(shr_open31 - shr_near31)
+let tx_skew_ns = 1e9*(tx_start31 - tx_near31)
 echo "signal_mv = $&signal_mv"
 echo "dark_mv = $&dark_mv"
 echo "power_uw = $&power_uw"
+echo "vdd_uw = $&vdd_uw"
+echo "vddl_uw = $&vddl_uw"
+echo "vlow_uw = $&vlow_uw"
+echo "lines_uw = $&lines_uw"
+echo "vlow_sunk_ua = $&vlow_sunk_ua"
+echo "vlow_sunk_clamp_ua = $&vlow_sunk_clamp_ua"
+echo "vlow_peak_ma = $&vlow_peak_ma"
+echo "vlow_pulse_pc = $&vlow_pulse_pc"
+echo "vlow_rise_mv = $&vlow_rise_mv"
+echo "vdd_droop_mv = $&vdd_droop_mv"
+echo "vpix_far_drop_mv = $&vpix_far_drop_mv"
 echo "bus_reset_far_v = $&bus_far"
 echo "bus_reset_near_v = $&bus_near"
 echo "fd_reset30_v = $&fd_reset30"
 echo "fd_reset31_v = $&fd_reset31"
 echo "fd_reset32_v = $&fd_reset32"
 echo "margin_tx_ns = $&margin_tx_ns"
+echo "margin_tx_near_ns = $&margin_tx_near_ns"
+echo "margin_tx_far_ns = $&margin_tx_far_ns"
 echo "margin_en_ns = $&margin_en_ns"
+echo "margin_en_near_ns = $&margin_en_near_ns"
+echo "margin_en_far_ns = $&margin_en_far_ns"
+echo "shr_skew_ns = $&shr_skew_ns"
+echo "tx_skew_ns = $&tx_skew_ns"
 
 * settling read: the bright charge scaled to give at least 600 mV (740 mV aimed, since the transfer
 * compresses above about 15,000 e-) at the CDS output
@@ -307,11 +437,11 @@ set nominal_s32 = "$&nominal_s32"
 
 * references: the same read with the bench clock stopped for 1 us just before one sample edge,
 * so that edge and every later one come 1 us later
-alterparam tpause=25.799u
+alterparam tpause=25.769u
 reset
 tran 0.5n 26.840u 0 10n
 set edge_tstop = 26.840u
-set edge_tpause = 25.799u
+set edge_tpause = 25.769u
 source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outr) at=26.820u
 set reference_r31 = "$&reference"
@@ -323,11 +453,11 @@ set edge_tpause = 26.279u
 source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outs) at=27.300u
 set reference_s31 = "$&reference"
-alterparam tpause=26.799u
+alterparam tpause=26.769u
 reset
 tran 0.5n 27.840u 0 10n
 set edge_tstop = 27.840u
-set edge_tpause = 26.799u
+set edge_tpause = 26.769u
 source $ROOT/benches/lib/edge_check.ngs
 meas tran reference find v(outr) at=27.820u
 set reference_r32 = "$&reference"

@@ -18,6 +18,7 @@ Vpd PD VSS 1.5
 * idle FD level
 * An idle FD floats at the soft-reset level its shutter left, about 2.5 V at every corner. 100 Mohm
 * sets it within the 24 us before the judged rows (10 us) and moves it by 0.2% of a kick in 20 ns.
+* The level ramps with the supplies: held at 2.5 V while VPIX was at 0 V, the operating point failed.
 Rfd FD fdlevel 100Meg
-Vfd fdlevel VSS {vfd}
+Vfd fdlevel VSS pwl(0 0 100n {vfd})
 .ends segment_off
