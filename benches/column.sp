@@ -272,7 +272,7 @@ Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
 + v(xseg0.xpix30_fd) v(xseg0.xpix31_fd) v(xseg1.xpix0_fd)
 + i(vs_dd) i(vs_ddl) i(vs_rd) i(vs_clamp) i(vline) i(vlinel) v(vsup_src) v(vlow_src) v(vlinel) v(vline)
-+ v(vsup_pin) v(vlow_pin) v(p0) v(tx31_near) v(tx32_near) v(shr_near) v(shs_near) v(en_near)
++ v(vddl_src) v(vsup_pin) v(vlow_pin) v(p0) v(tx31_near) v(tx32_near) v(shr_near) v(shs_near) v(en_near)
 + v(in_rst30) v(in_rst31) v(in_rst32) v(in_tx30) v(in_tx31) v(in_tx32) v(in_shr) v(in_shs) v(in_en)
 
 .control

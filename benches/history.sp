@@ -15,13 +15,13 @@ altseg history: the same charges read after dark, bright and saturated rows, and
 Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
-* rows in pairs: pixel 30 read in row A, pixel 31 in row B, each shuttered at the end of the row before
+* rows in pairs: pixel 30 read in row A, pixel 31 in row B, each shuttered at the start of the row before
 Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs=13
 
 * photodiodes
 * A read's charge is collected from 150 to 250 ns into its row. Pairs 1 to 3 read 0 e- and pairs 5 to 7
 * read 12,000 e- after a dark, a 12,000 e- and a saturated row; pairs 4 and 8 read the same after 12,000 e-
-* collected from 600 to 700 ns before the shutter, which refills FD; pair 10 reads 0 e- after a saturated read.
+* collected 600 to 700 ns into the row before the shutter, which refills FD; pair 10 reads 0 e- after a saturated read.
 Xpd30 pd30 0 ppd ne=0
 Xpd31 pd31 0 ppd ne=0
 Iq30 pd30 0 pwl(0 0
@@ -31,11 +31,11 @@ Iq30 pd30 0 pwl(0 0
 + 36.55u 0 36.551u {ns*1.602e-19/99n} 36.649u {ns*1.602e-19/99n} 36.65u 0
 + )
 Iq31 pd31 0 pwl(0 0
-+ 31.00u 0 31.001u {nb*1.602e-19/99n} 31.099u {nb*1.602e-19/99n} 31.10u 0
++ 30.00u 0 30.001u {nb*1.602e-19/99n} 30.099u {nb*1.602e-19/99n} 30.10u 0
 + 33.55u 0 33.551u {nb*1.602e-19/99n} 33.649u {nb*1.602e-19/99n} 33.65u 0
 + 35.55u 0 35.551u {nb*1.602e-19/99n} 35.649u {nb*1.602e-19/99n} 35.65u 0
 + 37.55u 0 37.551u {nb*1.602e-19/99n} 37.649u {nb*1.602e-19/99n} 37.65u 0
-+ 39.00u 0 39.001u {nb*1.602e-19/99n} 39.099u {nb*1.602e-19/99n} 39.10u 0
++ 38.00u 0 38.001u {nb*1.602e-19/99n} 38.099u {nb*1.602e-19/99n} 38.10u 0
 + 39.55u 0 39.551u {nb*1.602e-19/99n} 39.649u {nb*1.602e-19/99n} 39.65u 0
 + 41.55u 0 41.551u {ns*1.602e-19/99n} 41.649u {ns*1.602e-19/99n} 41.65u 0
 + )

@@ -1,4 +1,4 @@
-altseg start-up: both supply orders, fast and slow ramps, states once both supplies are up
+altseg start-up: both supply orders, the low rail first or last, fast and slow ramps, states once every supply is up
 
 .include $ROOT/benches/lib/ppd.sp
 .include $ROOT/benches/lib/wires.sp
@@ -6,15 +6,17 @@ altseg start-up: both supply orders, fast and slow ramps, states once both suppl
 .include $ROOT/benches/lib/driver.sp
 .include $ROOT/benches/lib/ibias.sp
 
-* t33 and t18 start the 3.3 V and 1.8 V ramps, each tramp long. EN rises at ten for one row.
-* hold keeps EN's input high from the ramp on, for the held-on reference.
-.param tramp=100n t33=0 t18=1.1u ten=21.2u hold=0
+* t33, t18 and tlow start the 3.3 V, 1.8 V and VLOW ramps, each tramp long. EN rises at ten for
+* one row. hold keeps EN's input high from the ramp on, for the held-on reference.
+.param tramp=100n t33=0 t18=1.1u tlow=0 ten=21.2u hold=0
 .csparam vdd_now={vdd}
 .csparam vddl_now={vdd_logic}
 
 * supplies, and the bus held at 1 V through the wire once the 3.3 V supply is up
 Vsup vsup 0 pwl(0 0 {t33+1p} 0 {t33+tramp} {vdd})
 Vddl vddl 0 pwl(0 0 {t18+1p} 0 {t18+tramp} {vdd_logic})
+* VLOW's regulator holds 0 V until its ramp, so a back-feed shows as its current
+Vlow vlow 0 pwl(0 0 {tlow+1p} 0 {tlow+tramp} {vdd_logic})
 Vbus g0 0 pwl(0 0 {t33+1p} 0 {t33+tramp} 1)
 
 * 1.8 V inputs at their idle levels, EN high for one row
@@ -55,15 +57,15 @@ Xcds near o_shr b_shr o_shs b_shs outr outs 0 cds
 
 * reset-drain line and driver, bus clamp
 Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
-+ p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 vpix bus_wire
-Xrd o_rd vpix vddl vsup 0 reset_drain
-Xclamp o_clamp near vddl 0 bus_clamp
++ p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 vpix bus_wire w=0.26 cnom=0.321f
+Xrd o_rd vpix vlow vsup 0 reset_drain
+Xclamp o_clamp near vlow 0 bus_clamp
 Vsense near out 0
 * The bias model's 1 uA flows from the start, also while the 3.3 V supply is still down.
 Xbias ibias vsup 0 ibias
 Xsink out ibias o_en b_en vsup 0 sink
 
-.save i(vsense) v(vsup) v(vddl) v(l_en) v(vpix)
+.save i(vsense) i(vlow) v(vsup) v(vddl) v(vlow) v(l_en) v(vpix)
 + v(o_rst) v(o_tx) v(o_sel) v(o_seg) v(o_shr) v(o_shs) v(o_rd) v(o_clamp) v(o_en)
 + v(b_rst) v(b_tx) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_rd) v(b_clamp) v(b_en)
 .options method=gear gmin=1e-15
@@ -75,6 +77,7 @@ set num_threads=1
 alterparam tramp=100n
 alterparam t33=0
 alterparam t18=0
+alterparam tlow=0
 alterparam ten=1
 alterparam hold=1
 reset
@@ -87,21 +90,32 @@ let reference_ok = en_low gt (0.9*vdd_now) and i_held gt 1u
 set reference_ok = "$&reference_ok"
 set i_held = "$&i_held"
 
-* the four start-ups: 3.3 V first and 1.8 V first, each with 100 ns and 100 us ramps.
+* the eight start-ups: 3.3 V first and 1.8 V first, VLOW with the first supply (low 0) or after
+* both (low 1), each with 100 ns and 100 us ramps.
 * States are read before, inside and after the EN row: every OUT follows its input,
 * every OUTB is its complement, and the sink is on within 2% or off below 10 nA.
 * A new plot drops the vectors of the last one, so totals are carried in variables.
 set wrong_total = 0
 set runs_ok = 1
 set sink_error = 0
+set backfeed = 0
 foreach ramp 100n 100u
   foreach first 33 18
+   foreach low 0 1
     let second = $ramp + 1u
-    let t_en = 2*$ramp + 1u + 20u
+    let t_low = 0
+    set low_order = "VLOW with the first supply"
+    if $low eq 1
+      let t_low = 2*$ramp + 2u
+      set low_order = "VLOW last"
+    end
+    let t_en = 3*$ramp + 2u + 20u
     let t_stop = t_en + 3.2u
     set t_en = "$&t_en"
     set second = "$&second"
+    set t_low = "$&t_low"
     alterparam tramp=$ramp
+    alterparam tlow=$t_low
     if $first eq 33
       alterparam t33=0
       alterparam t18=$&second
@@ -131,6 +145,14 @@ foreach ramp 100n 100u
     else
       set order = "1.8 v first"
     end
+
+    * R35: VDD up and VLOW still down, the reset drain's native pull-down feeds VLOW from VPIX
+    let feed_ua = 0
+    if $low eq 1
+      let feed = 0
+      meas tran feed find i(vlow) at=$t_low
+      let feed_ua = 1e6*feed
+    end
     foreach phase 0 1 2
       if $phase eq 0
         let t_check = $t_en - 100n
@@ -148,6 +170,9 @@ foreach ramp 100n 100u
       let run_ok = run_ok and level gt (0.999*vdd_now)
       let level = -1
       meas tran level find v(vddl) at=$&t_check
+      let run_ok = run_ok and level gt (0.999*vddl_now)
+      let level = -1
+      meas tran level find v(vlow) at=$&t_check
       let run_ok = run_ok and level gt (0.999*vddl_now)
       let level = -1
       meas tran level find v(l_en) at=$&t_check
@@ -198,7 +223,7 @@ foreach ramp 100n 100u
       end
     end
 
-    echo "start-up with $ramp ramps, $order: $&run_wrong wrong states, sink $&error_pct % from held on, $&early_high outputs high before the second supply"
+    echo "start-up with $ramp ramps, $order, $low_order: $&run_wrong wrong states, sink $&error_pct % from held on, $&early_high outputs high before the second supply, $&feed_ua uA into VLOW before its ramp"
     let total = $wrong_total + run_wrong
     let all_ok = $runs_ok and run_ok
     let worst = $sink_error
@@ -208,6 +233,12 @@ foreach ramp 100n 100u
     set wrong_total = "$&total"
     set runs_ok = "$&all_ok"
     set sink_error = "$&worst"
+    let worst_feed = $backfeed
+    if feed_ua gt worst_feed
+      let worst_feed = feed_ua
+    end
+    set backfeed = "$&worst_feed"
+   end
   end
 end
 
@@ -216,6 +247,7 @@ if $reference_ok and $runs_ok
   echo "wrong_states = $wrong_total"
   echo "sink_error_pct = $sink_error"
   echo "held_ua = $&held_ua"
+  echo "vlow_backfeed_ua = $backfeed"
 else
   echo "startup bench: a run or a measure is missing, no figures"
   echo "reference $reference_ok, start-ups $runs_ok"

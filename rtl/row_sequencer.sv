@@ -77,8 +77,8 @@ module row_sequencer (
             sel         <= 1'b1;
             clamp       <= next_count <= 7'd6;
             rst         <= next_count <= 7'd5;
-            // The shutter has no RD pulse: its RST with the pixel supply high empties the
-            // photodiode, and the pulse cost as much charge on the pixel supply as the read's.
+            // The shutter shares the read's hard reset: its RST and TX are high while the pixel
+            // supply is pulled low, so one pulse a row serves both and halves the charge it moves.
             rd          <= next_count >= 7'd1 && next_count <= 7'd2;
             // SHR falls three clocks before TX rises and EN two clocks after SHS falls, because the
             // column phases run along the bottom of the array from one side and reach the far
@@ -87,8 +87,8 @@ module row_sequencer (
             tx          <= next_count >= 7'd40 && next_count <= 7'd47;
             shs         <= next_count >= 7'd49 && next_count <= 7'd87;
             en          <= next_count <= 7'd89;
-            shutter_rst <= next_count >= 7'd89 && next_count <= 7'd98;
-            shutter_tx  <= next_count >= 7'd90 && next_count <= 7'd97;
+            shutter_rst <= next_count <= 7'd5;
+            shutter_tx  <= next_count >= 7'd1 && next_count <= 7'd4;
         end
 
 endmodule
