@@ -95,6 +95,10 @@ let t_first = start + 875n
 let t_third = start + 2u + 875n
 meas tran dark_before find cds at=$&t_first
 meas tran dark_after find cds at=$&t_third
+if dark_before lt -0.5 or dark_after lt -0.5 or c1 lt -0.5
+  echo "converter bench: a dark read or the converter's level is missing"
+  let carry = 1e9
+end
 let carry = carry + 1000*abs(dark_after - dark_before)
 echo "kick_outr_mv = $&kick_r"
 echo "kick_outs_mv = $&kick_s"
