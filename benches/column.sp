@@ -46,6 +46,8 @@ Vs_clamp vlow_pin vlow_clamp 0
 * the array lines' own drivers, counted at one column's share
 Vline vline 0 pwl(0 0 100n {vdd})
 Vlinel vlinel 0 pwl(0 0 100n {vdd_logic})
+Vrst_line vrsth 0 pwl(0 0 100n {vrst_high})
+Vtx_line vtxh 0 pwl(0 0 100n {vtx_high})
 
 * bench clock, 100 MHz with 0.2 ns edges, rising on every 10 ns from 100 ns before row 30, and
 * stopped for 1 us from tpause in the reference runs
@@ -120,12 +122,12 @@ Xd_clamp in_clamp l_clamp vddl 0 driver18
 * level shifters and line drivers of the array lines
 * TX's level shifter is no longer starved: the full line's RC sets its edge, and SHR falls three
 * clocks before TX rises (row timeline), so the order no longer rests on a slow TX edge.
-Xl_rst30 l_rst30 d_rst30 nc_rst30 vlinel vline 0 level_shifter
-Xl_rst31 l_rst31 d_rst31 nc_rst31 vlinel vline 0 level_shifter
-Xl_rst32 l_rst32 d_rst32 nc_rst32 vlinel vline 0 level_shifter
-Xl_tx30 l_tx30 d_tx30 nc_tx30 vlinel vline 0 level_shifter
-Xl_tx31 l_tx31 d_tx31 nc_tx31 vlinel vline 0 level_shifter
-Xl_tx32 l_tx32 d_tx32 nc_tx32 vlinel vline 0 level_shifter
+Xl_rst30 l_rst30 d_rst30 nc_rst30 vlinel vrsth 0 level_shifter
+Xl_rst31 l_rst31 d_rst31 nc_rst31 vlinel vrsth 0 level_shifter
+Xl_rst32 l_rst32 d_rst32 nc_rst32 vlinel vrsth 0 level_shifter
+Xl_tx30 l_tx30 d_tx30 nc_tx30 vlinel vtxh 0 level_shifter
+Xl_tx31 l_tx31 d_tx31 nc_tx31 vlinel vtxh 0 level_shifter
+Xl_tx32 l_tx32 d_tx32 nc_tx32 vlinel vtxh 0 level_shifter
 Xl_sel30 l_sel30 d_sel30 nc_sel30 vlinel vline 0 level_shifter
 Xl_sel31 l_sel31 d_sel31 nc_sel31 vlinel vline 0 level_shifter
 Xl_sel32 l_sel32 d_sel32 nc_sel32 vlinel vline 0 level_shifter
@@ -134,12 +136,12 @@ Xl_seg1 l_seg1 d_seg1 nc_seg1 vlinel vline 0 level_shifter
 Xl_shr l_shr d_shr nc_shr vlinel vline 0 level_shifter
 Xl_shs l_shs d_shs nc_shs vlinel vline 0 level_shifter
 Xl_en l_en d_en nc_en vlinel vline 0 level_shifter
-Xb_rst30 d_rst30 rst30_near vline 0 line_driver wn=8 wp=16
-Xb_rst31 d_rst31 rst31_near vline 0 line_driver wn=8 wp=16
-Xb_rst32 d_rst32 rst32_near vline 0 line_driver wn=8 wp=16
-Xb_tx30 d_tx30 tx30_near vline 0 line_driver wn=8 wp=16
-Xb_tx31 d_tx31 tx31_near vline 0 line_driver wn=8 wp=16
-Xb_tx32 d_tx32 tx32_near vline 0 line_driver wn=8 wp=16
+Xb_rst30 d_rst30 rst30_near vrsth 0 line_driver wn=8 wp=16
+Xb_rst31 d_rst31 rst31_near vrsth 0 line_driver wn=8 wp=16
+Xb_rst32 d_rst32 rst32_near vrsth 0 line_driver wn=8 wp=16
+Xb_tx30 d_tx30 tx30_near vtxh 0 line_driver wn=8 wp=16
+Xb_tx31 d_tx31 tx31_near vtxh 0 line_driver wn=8 wp=16
+Xb_tx32 d_tx32 tx32_near vtxh 0 line_driver wn=8 wp=16
 Xb_sel30 d_sel30 sel30_near vline 0 line_driver wn=8 wp=16
 Xb_sel31 d_sel31 sel31_near vline 0 line_driver wn=8 wp=16
 Xb_sel32 d_sel32 sel32_near vline 0 line_driver wn=8 wp=16
@@ -272,7 +274,7 @@ Xadcs2 outs 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=4.275
 .save v(outr) v(outs) v(near) v(g0) v(g1) v(shr) v(shs) v(en) v(tx31) v(tx32)
 + v(xseg0.xpix30_fd) v(xseg0.xpix31_fd) v(xseg1.xpix0_fd)
 + v(xpd30.xwell.charge) v(xpd31.xwell.charge) v(xpd32.xwell.charge)
-+ i(vs_dd) i(vs_ddl) i(vs_rd) i(vs_clamp) i(vline) i(vlinel) v(vsup_src) v(vlow_src) v(vlinel) v(vline)
++ i(vs_dd) i(vs_ddl) i(vs_rd) i(vs_clamp) i(vline) i(vlinel) i(vrst_line) i(vtx_line) v(vrsth) v(vtxh) v(vsup_src) v(vlow_src) v(vlinel) v(vline)
 + v(vddl_src) v(vsup_pin) v(vlow_pin) v(p0) v(tx31_near) v(tx32_near) v(shr_near) v(shs_near) v(en_near)
 + v(in_rst30) v(in_rst31) v(in_rst32) v(in_tx30) v(in_tx31) v(in_tx32) v(in_shr) v(in_shs) v(in_en)
 
@@ -318,6 +320,8 @@ let sunk_rd = 0.5*(abs(i(vs_rd)) - i(vs_rd))
 let sunk_clamp = 0.5*(abs(i(vs_clamp)) - i(vs_clamp))
 let draw_line = 0.5*(abs(i(vline)) - i(vline))
 let draw_linel = 0.5*(abs(i(vlinel)) - i(vlinel))
+let draw_rst_line = 0.5*(abs(i(vrst_line)) - i(vrst_line))
+let draw_tx_line = 0.5*(abs(i(vtx_line)) - i(vtx_line))
 meas tran avg_dd avg draw_dd from=25.400u to=27.400u
 meas tran avg_ddl avg draw_ddl from=25.400u to=27.400u
 meas tran avg_low avg draw_low from=25.400u to=27.400u
@@ -325,6 +329,8 @@ meas tran avg_sunk avg sunk_low from=25.400u to=27.400u
 meas tran avg_sunk_clamp avg sunk_clamp from=25.400u to=27.400u
 meas tran avg_line avg draw_line from=25.400u to=27.400u
 meas tran avg_linel avg draw_linel from=25.400u to=27.400u
+meas tran avg_rst_line avg draw_rst_line from=25.400u to=27.400u
+meas tran avg_tx_line avg draw_tx_line from=25.400u to=27.400u
 meas tran peak_sunk max sunk_low from=25.400u to=27.400u
 meas tran pulse_rd integ sunk_rd from=25.405u to=25.480u
 meas tran vlow_top max v(vlow_pin) from=25.400u to=27.400u
@@ -333,7 +339,9 @@ meas tran vpix_far_rst find v(p0) at=25.460u
 let vdd_uw = 1e6*level_dd*avg_dd
 let vddl_uw = 1e6*level_ddl*avg_ddl
 let vlow_uw = 1e6*level_low*avg_low
-let lines_uw = 1e6*(level_dd*avg_line + level_ddl*avg_linel)/1024
+meas tran level_rst find v(vrsth) at=25u
+meas tran level_tx find v(vtxh) at=25u
+let lines_uw = 1e6*(level_dd*avg_line + level_ddl*avg_linel + level_rst*avg_rst_line + level_tx*avg_tx_line)/1024
 let power_uw = vdd_uw + vddl_uw + vlow_uw + lines_uw
 let vlow_sunk_ua = 1e6*avg_sunk
 let vlow_sunk_clamp_ua = 1e6*avg_sunk_clamp
@@ -349,7 +357,7 @@ meas tran fd_reset31 find v(xseg0.xpix31_fd) at=25.790u
 meas tran fd_reset32 find v(xseg1.xpix0_fd) at=26.790u
 meas tran supply find v(vline) at=25u
 let half = supply/2
-let tenth = supply/10
+let tenth = level_tx/10
 let ninety = 0.9*supply
 meas tran shr_near31 when v(shr_near)=$&half fall=1 td=25.700u
 meas tran tx_near31 when v(tx31_near)=$&tenth rise=1 td=25.700u

@@ -11,12 +11,17 @@ altseg start-up: both supply orders, the low rail first or last, fast and slow r
 .param tramp=100n t33=0 t18=1.1u tlow=0 ten=21.2u hold=0
 .csparam vdd_now={vdd}
 .csparam vddl_now={vdd_logic}
+.csparam vtx_now={vtx_high}
+.csparam vrst_now={vrst_high}
 
 * supplies, and the bus held at 1 V through the wire once the 3.3 V supply is up
 Vsup vsup 0 pwl(0 0 {t33+1p} 0 {t33+tramp} {vdd})
 Vddl vddl 0 pwl(0 0 {t18+1p} 0 {t18+tramp} {vdd_logic})
 * VLOW's regulator holds 0 V until its ramp, so a back-feed shows as its current
 Vlow vlow 0 pwl(0 0 {tlow+1p} 0 {tlow+tramp} {vdd_logic})
+* the row drivers' RST and TX rails come up with VLOW
+Vrst_rail vrsth 0 pwl(0 0 {tlow+1p} 0 {tlow+tramp} {vrst_high})
+Vtx_rail vtxh 0 pwl(0 0 {tlow+1p} 0 {tlow+tramp} {vtx_high})
 Vbus g0 0 pwl(0 0 {t33+1p} 0 {t33+tramp} 1)
 
 * 1.8 V inputs at their idle levels, EN high for one row
@@ -34,8 +39,8 @@ Xd_shs in_idle l_shs vddl 0 driver18
 Xd_rd in_idle l_rd vddl 0 driver18
 Xd_clamp in_idle l_clamp vddl 0 driver18
 Xd_en in_en l_en vddl 0 driver18
-Xl_rst l_rst o_rst b_rst vddl vsup 0 level_shifter
-Xl_tx l_tx o_tx b_tx vddl vsup 0 level_shifter wpo=0.42 lpo=10
+Xl_rst l_rst o_rst b_rst vddl vrsth 0 level_shifter
+Xl_tx l_tx o_tx b_tx vddl vtxh 0 level_shifter wpo=0.42 lpo=10
 Xl_sel l_sel o_sel b_sel vddl vsup 0 level_shifter
 Xl_seg l_seg o_seg b_seg vddl vsup 0 level_shifter
 Xl_shr l_shr o_shr b_shr vddl vsup 0 level_shifter
@@ -65,7 +70,7 @@ Vsense near out 0
 Xbias ibias vsup 0 ibias
 Xsink out ibias o_en b_en vsup 0 sink
 
-.save i(vsense) i(vlow) v(vsup) v(vddl) v(vlow) v(l_en) v(vpix)
+.save i(vsense) i(vlow) v(vsup) v(vddl) v(vlow) v(vrsth) v(vtxh) v(l_en) v(vpix)
 + v(o_rst) v(o_tx) v(o_sel) v(o_seg) v(o_shr) v(o_shs) v(o_rd) v(o_clamp) v(o_en)
 + v(b_rst) v(b_tx) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_rd) v(b_clamp) v(b_en)
 .options method=gear gmin=1e-15
@@ -90,8 +95,8 @@ let reference_ok = en_low gt (0.9*vdd_now) and i_held gt 1u
 set reference_ok = "$&reference_ok"
 set i_held = "$&i_held"
 
-* the eight start-ups: 3.3 V first and 1.8 V first, VLOW with the first supply (low 0) or after
-* both (low 1), each with 100 ns and 100 us ramps.
+* the eight start-ups: 3.3 V first and 1.8 V first, VLOW and the row drivers' rails with the first supply (low 0)
+* or after both (low 1), each with 100 ns and 100 us ramps.
 * States are read before, inside and after the EN row: every OUT follows its input,
 * every OUTB is its complement, and the sink is on within 2% or off below 10 nA.
 * A new plot drops the vectors of the last one, so totals are carried in variables.
@@ -104,10 +109,10 @@ foreach ramp 100n 100u
    foreach low 0 1
     let second = $ramp + 1u
     let t_low = 0
-    set low_order = "VLOW with the first supply"
+    set low_order = "VLOW, VRSTH and VTXH with the first supply"
     if $low eq 1
       let t_low = 2*$ramp + 2u
-      set low_order = "VLOW last"
+      set low_order = "VLOW, VRSTH and VTXH last"
     end
     let t_en = 3*$ramp + 2u + 20u
     let t_stop = t_en + 3.2u
@@ -175,6 +180,12 @@ foreach ramp 100n 100u
       meas tran level find v(vlow) at=$&t_check
       let run_ok = run_ok and level gt (0.999*vddl_now)
       let level = -1
+      meas tran level find v(vtxh) at=$&t_check
+      let run_ok = run_ok and level gt (0.999*vtx_now)
+      let level = -1
+      meas tran level find v(vrsth) at=$&t_check
+      let run_ok = run_ok and level gt (0.999*vrst_now)
+      let level = -1
       meas tran level find v(l_en) at=$&t_check
       if $phase eq 1
         let run_ok = run_ok and level gt (0.9*vddl_now)
@@ -191,7 +202,11 @@ foreach ramp 100n 100u
         let level = -1
         meas tran level find v(b_$name) at=$&t_check
         let run_ok = run_ok and level gt -1
-        let run_wrong = run_wrong + (level lt (0.9*vdd_now))
+        let rail = vdd_now
+        if $name eq tx
+          let rail = vtx_now
+        end
+        let run_wrong = run_wrong + (level lt (0.9*rail))
       end
       let level = -1
       meas tran level find v(o_en) at=$&t_check

@@ -505,8 +505,10 @@ def fd_curve_deck(header, netlist, charges, first_row=3e-6):
     for name, points in phases.items():
         lines.append(pwl(f"V{name}", f"in_{name}", "0", points))
         lines.append(f"Xd_{name} in_{name} l_{name} vddl 0 driver18")
-    lines += ["Xl_rst l_rst rst nc_rst vddl vsup 0 level_shifter",
-              "Xl_tx l_tx tx nc_tx vddl vsup 0 level_shifter wpo=0.42 lpo=10",
+    lines += ["Vrst_rail vrsth 0 pwl(0 0 100n {vrst_high})",
+              "Vtx_rail vtxh 0 pwl(0 0 100n {vtx_high})",
+              "Xl_rst l_rst rst nc_rst vddl vrsth 0 level_shifter",
+              "Xl_tx l_tx tx nc_tx vddl vtxh 0 level_shifter wpo=0.42 lpo=10",
               "Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter",
               "Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter",
               "Xl_en l_en en enb vddl vsup 0 level_shifter",
