@@ -21,8 +21,8 @@ import noise_post  # noqa: E402
 import settle_time  # noqa: E402
 
 CHARGE = 20000
-# the INL ramp's top: the full well, the swing's 10% gain point at ss_cold (16,831 e- in a swing run), rounded down
-FULL_WELL = 16800
+# the INL ramp's top: the full well, the swing's 10% gain point at ss_cold (16,128 e- in a swing run), rounded down
+FULL_WELL = 16100
 CURVE_STEP = 2500
 RAMP_STEPS = 64
 BRIGHT = 12000

@@ -194,7 +194,7 @@ foreach ramp 100n 100u
       end
 
       * level shifters: the eight idle ones low, EN high inside the row only
-      foreach name rst tx sel seg shr shs rd clamp
+      foreach name rst sel seg shr shs rd clamp
         let level = -1
         meas tran level find v(o_$name) at=$&t_check
         let run_ok = run_ok and level gt -1
@@ -202,12 +202,17 @@ foreach ramp 100n 100u
         let level = -1
         meas tran level find v(b_$name) at=$&t_check
         let run_ok = run_ok and level gt -1
-        let rail = vdd_now
-        if $name eq tx
-          let rail = vtx_now
-        end
-        let run_wrong = run_wrong + (level lt (0.9*rail))
+        let run_wrong = run_wrong + (level lt (0.9*vdd_now))
       end
+      * TX's OUTB against TX's own rail, which sits under VDD at the fast corner
+      let level = -1
+      meas tran level find v(o_tx) at=$&t_check
+      let run_ok = run_ok and level gt -1
+      let run_wrong = run_wrong + (level gt (0.1*vdd_now))
+      let level = -1
+      meas tran level find v(b_tx) at=$&t_check
+      let run_ok = run_ok and level gt -1
+      let run_wrong = run_wrong + (level lt (0.9*vtx_now))
       let level = -1
       meas tran level find v(o_en) at=$&t_check
       let run_ok = run_ok and level gt -1
