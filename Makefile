@@ -62,7 +62,7 @@ layout-plots: layout
 crossings: layout
 	$(PYTHON) tools/crossings.py --signoff $(SIGNOFF)
 
-# column, history and swing at tt at their own tolerance and ten times tighter, outside CI
+# column and history at tt and swing at ss_cold, at their own tolerance and ten times tighter, outside CI
 convergence: tables layout logic
 	$(PYTHON) tools/convergence.py --signoff $(SIGNOFF) $(BENCHES)
 

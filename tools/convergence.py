@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Benches whose absolute level a row judges, once at their own tolerance and once tighter, at tt."""
+"""Benches whose absolute level a row judges, once at their own tolerance and once tighter."""
 
 import argparse
 import re
@@ -11,12 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/altseg.toml"
 
-# bench, the file that holds its transient, and the figures that rows judge or the datasheet quotes
+# bench, the file that holds its transient, the corner, and the figures that rows judge or the
+# datasheet quotes; swing's search finds its 10% gain loss only at its row's corner, ss_cold
 BENCHES = {
-    "column": ("benches/column.sp", ["signal_mv", "dark_mv", "reset_settle_mv", "signal_settle_mv", "power_uw",
+    "column": ("benches/column.sp", "tt", ["signal_mv", "dark_mv", "reset_settle_mv", "signal_settle_mv", "power_uw",
                                      "settle_step_mv", "margin_tx_ns", "margin_en_ns", "fd_reset31_v"]),
-    "history": ("benches/history.sp", ["lag_mv", "lag_dark_mv", "lag_bright_mv", "lag_saturated_mv"]),
-    "swing": ("benches/swing.py", ["out_mv", "out_dark_mv", "out_saturated_mv"]),
+    "history": ("benches/history.sp", "tt", ["lag_mv", "lag_dark_mv", "lag_bright_mv", "lag_saturated_mv"]),
+    "swing": ("benches/swing.py", "ss_cold", ["out_mv", "out_dark_mv", "out_saturated_mv"]),
 }
 
 # Each reltol is ten times tighter and the maximum step of each transient 1 ns instead of 10 ns.
@@ -63,7 +64,7 @@ def copy_project(target):
 
 
 def simulate(project, bench, signoff, out):
-    command = [signoff, "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--out", str(out)]
+    command = [signoff, "sim", CONFIG, bench, "--corner", BENCHES[bench][1], "-j", "1", "--out", str(out)]
     done = subprocess.run(command, cwd=project, capture_output=True, text=True)
     (out.parent / f"{out.name}.txt").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0 or "ngspice:" in done.stdout:
@@ -78,6 +79,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "convergence", help="folder of the runs and the table")
     arguments = parser.parse_args(argv)
     out = arguments.out.resolve()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     unknown = [bench for bench in arguments.benches if bench not in BENCHES]
     if unknown:
         print(f"convergence: no bench {', '.join(unknown)}", file=sys.stderr)
@@ -104,16 +106,15 @@ def main(argv=None):
             print(f"convergence: {error}", file=sys.stderr)
             failed = True
             continue
-        for name in BENCHES[bench][1]:
+        for name in BENCHES[bench][2]:
             if name not in base or name not in tighter:
                 print(f"convergence: {bench}.{name} was not printed at both tolerances", file=sys.stderr)
                 failed = True
                 continue
-            rows.append((f"{bench}.{name}", base[name], tighter[name], tighter[name] - base[name]))
+            rows.append((f"{bench}.{name} at {BENCHES[bench][1]}", base[name], tighter[name], tighter[name] - base[name]))
         print(f"{bench}: done", flush=True)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    lines = [f"Convergence at tt, commit {commit}, configuration {CONFIG}: each figure at its bench's own tolerance",
+    lines = [f"Convergence, commit {commit}, configuration {CONFIG}: each figure at its bench's own tolerance",
              "and at ten times tighter reltol with a 1 ns maximum step; the difference is its numerical uncertainty.",
              "",
              "| figure | own tolerance | tighter | difference |",
