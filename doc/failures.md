@@ -305,5 +305,96 @@ While TX is on, a bright FD falls below the level at which the bench's photodiod
 (about 2.35 V at tt in a scratch run of the model's block deck), so the photodiode keeps part of
 its charge until the next shutter empties it. The history bench cannot see that charge, because
 every read there follows a shutter. A larger FD swing needs a higher reset level or a smaller
-C_FD, which the headroom at ss_cold and the transfer of 12,000 e- (R11 to R13) set; the column was
-not changed in this issue, and the row stays unmet and listed in `signoff/pending`.
+C_FD, which the headroom at ss_cold and the transfer of 12,000 e- (R11 to R13) set. The cause was
+the photodiode model's floor capacitance (design review, R17). The review repairs rebuilt the
+photodiode model and the reset, and the next two notes give the outcome.
+
+## Photodiode draft drained its well while TX was off
+
+The first draft of the rebuilt photodiode model let electrons leave the well whenever TX's
+PD-side node lay above the well's potential, whatever TX did. That node floats at 0.3 to 1.0 V
+between pulses, so a well filled past about 11,600 e- spilled before its transfer (443 of 12,000 e-
+and 3,861 of 24,000 e- gone before TX, tt, scratch deck on the extracted segment), and its rate,
+clamped to a constant, drove the charge to -1,022 e- after a transfer. Electrons now leave at the
+charge over 2 ns, so the rate falls with the charge and the well decays to zero and never below,
+and only while the node lies above both the well's potential and a 1.2 V barrier that the node
+never reaches with TX off. The well then holds 12,000 and 24,000 e- until TX and keeps under
+0.01 e- after it.
+
+## Swing in charge a third of the swing row once the transfer was complete
+
+With complete transfer, the linear swing judged in charge at ss_cold was 238 mV against 600
+(swing bench, ss_cold, the photodiode's branch before the reset change). FD's soft reset through
+the native device from the 3.135 V supply left FD at 2.26 V, and once FD ends a transfer below
+TX's channel potential (about 2.1 V with TX at 3.135 V), TX turns off with its channel inverted
+and the kit's model returns part of that charge to the photodiode side, so the gain from charge
+fell past 10% near 6,000 e-. Lowering TX's high level alone (2.6, 2.7 and 2.8 V) gave 649, 578
+and 472 mV, but at 2.6 and 2.7 V about 600 e- of the first charge stayed on the photodiode side.
+RST from a 4.5 V rail alone resets FD hard to the pixel supply and gave 592 mV; from 5.0 V,
+540 mV, because the larger RST swing takes more charge off FD as it falls. RST from 4.5 V with TX
+high at 3.0 V gave 683 mV, 16,831 e- and 40.25 uV/e- with no electron left after TX (each a
+scratch swing run at ss_cold). RST and TX now run from row-driver rails of their own, VRSTH at
+4.5 V and VTXH at 3.0 V. The hard reset also took the history bench's lag from 0.18 to 0.04 mV
+(scratch history run, tt).
+
+## A shutter without a hard reset left lag
+
+Dropping the shutter's pixel-supply pulse, to cut the charge that VPIX moves, gave a lag of 27.1
+mV at tt with the old photodiode model and 16.5 mV with the rebuilt one (history bench and a
+scratch copy of it, tt). Without the hard reset, FD at the end of the shutter's TX depended on the
+charge that the shutter dumped, so TX's photodiode side was left at a level that followed the
+pixel's history. Keeping the shutter's own pulse held lag at 0.19 mV but cost about 16 uW, which
+would take the power row to about 81 uW. The shutter now runs inside the read's hard reset (its
+RST from 0 to 60 ns and TX from 10 to 50 ns, while VPIX is at VLOW from 10 to 30 ns), so one
+pulse a row serves both (lag 0.13 mV, scratch history run, tt).
+
+## Column phases along the array broke both sample orders at the far column
+
+With full lines (1,024 columns of met2 0.3 um, each column's CDS switch and its complement
+inverter, 7.3 fF a column on SHR and SHS), SHR reaches the far column 12.1 ns (tt) to 17.2 ns
+(ss_hot) after the near one, and TX only 0.6 ns later (scratch line deck). With TX rising as SHR
+fell, the TX margin at the far column was -12 ns at tt and -17 ns at ss_hot, and with EN falling
+a clock after SHS the EN margin was -4.6 ns at ss_hot, because SHS's line is slower than EN's.
+SHR now falls three clocks before TX rises (370 ns) and EN two clocks after SHS falls (900 ns).
+The reset is therefore sampled at 370 ns instead of the timeline's 400 ns, as the review's
+finding on SHR's delay allows, and its settling is judged 310 ns after RST falls, 30 ns sooner than
+the specification's 340 ns.
+
+## The idle pixels and VPIX's own wire doubled the pixel-supply pulse
+
+One off segment's 32 idle pixels take 1.96 fC each for a 1.5 V pulse, against 1.05 fC for their
+drain junctions alone (scratch deck, tt), and the drawn segment's VPIX carries 71.9 fF of wiring
+a segment (the sum of the extracted net's capacitors), against the 32.7 fF that the bus model gave
+it. The read's pulse moves 4.86 pC a column (column bench, tt, supply branch), not 2.7 pC, which is
+why the shutter had to share it.
+
+## Idle FD held at its level stopped the operating point
+
+A 2.5 V source behind 100 Mohm on the idle pixels' FD, with VPIX at 0 V at time zero, stopped the
+history bench's operating point with 'timestep too small' at an idle FD. The level now ramps with
+the supplies.
+
+## Sequencer's start row unknown after a reset with no clock edge
+
+The start row and the exposure were copied into held registers at every clock edge while rst_n
+was low, so a power-up reset that saw no clock edge (rst_n low from 0 to 2 ns, first edge at
+5 ns) left both copies unknown, and the first read row with them (1,246 unknown samples in the new
+reset test on the old RTL). The held registers are gone: every address and output is a flip-flop
+cleared by rst_n without a clock, and the first edge after release takes the start row and the
+exposure from their inputs. The routed sequencer's hold slack fell from 0.255 to 0.102 ns, because
+the inputs now reach the row flip-flops directly.
+
+## Model's read noise summed fewer parts when spectra were missing
+
+With no per-device spectra in the pixel block's .noise output, every part summed to zero and the
+model printed a smaller read noise with no error (144.9 uV against 355.9 uV). The model now needs
+a device spectrum for each of its parts and fails naming the missing one.
+
+## A resistor's resistance parameter is its value at the nominal temperature
+
+The first report of the wire's R summed each section's `@r[resistance]`, which matched a DC
+measurement at tt (3,405.5 ohm) but read 4,343 ohm against a measured 5,129 ohm at ss_hot, because
+that parameter leaves out the temperature coefficients. The report now applies them itself, and
+matched DC and AC measurements at the four corners. ngspice also drops the kit's tref (30 C) on
+its metal resistors, so their coefficients count from 27 C, about 1% more resistance at 85 C
+than the kit intends; this is left as the kit gives it.
