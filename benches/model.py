@@ -278,6 +278,10 @@ def main():
         text = blocks.sink_deck(header, netlist, vdd_logic, pixel["clamped_bus"], enable_at, step=GATE_STEP)
         sink = blocks.values(blocks.run(folder, "sink", text), blocks.SINK_NAMES, "sink")
 
+        # the clamp's release
+        text = blocks.clamp_kick_deck(header, netlist, vdd, pixel["clamped_bus"])
+        clamp = blocks.values(blocks.run(folder, "clamp_kick", text), ["kick_charge"], "clamp_kick")
+
         # the model
         signal_path = read_path(pixel, capacitance, "signal", extracted, c_wire_model)
         reset_path = read_path(pixel, capacitance, "reset", extracted, c_wire_model)
@@ -285,8 +289,9 @@ def main():
             pixel["tx_bus"], pixel["signal_bus"], pixel["previous_bus"], blocks.SHS_CLOSES - blocks.TX_FALLS,
             signal_path["current"], signal_path["c_bus"], signal_path["c_hold"],
             signal_path["tau_open"], signal_path["tau_closed"], blocks.TIMELINE_SIGNAL_SAMPLE)
+        released_bus = pixel["clamped_bus"] + clamp["kick_charge"] / (reset_path["c_bus"] + reset_path["c_hold"])
         reset_time, reset_error = settling.reset_settling(
-            pixel["clamped_bus"], pixel["reset_bus"], reset_path["current"],
+            released_bus, pixel["reset_bus"], reset_path["current"],
             reset_path["c_bus"] + reset_path["c_hold"], reset_path["tau_closed"], blocks.TIMELINE_RESET_SAMPLE)
         signal_pct = settling.settle_error([(signal_time, read["signal_settle"])])
         reset_pct = settling.settle_error([(reset_time, read["reset_settle"])])
@@ -333,6 +338,8 @@ def main():
     print(f"bus_wire_r_ohm = {r_wire_model:.1f}")
     print(f"bus_wire_c_ff = {c_wire_model * 1e15:.1f}")
     print(f"block_clamped_bus_v = {pixel['clamped_bus']:.5f}")
+    print(f"block_clamp_kick_fc = {1e15 * clamp['kick_charge']:.3f}")
+    print(f"model_released_bus_v = {released_bus:.5f}")
     print(f"block_reset_bus_v = {pixel['reset_bus']:.5f}")
     print(f"block_tx_bus_v = {pixel['tx_bus']:.5f}")
     print(f"block_signal_bus_v = {pixel['signal_bus']:.5f}")

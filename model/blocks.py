@@ -24,7 +24,7 @@ TX_RISES = 700e-9
 TX_FALLS = 780e-9
 SHS_CLOSES = 790e-9
 ROW_END = 1.8e-6
-TIMELINE_RESET_SAMPLE = 330e-9
+TIMELINE_RESET_SAMPLE = 300e-9
 TIMELINE_SIGNAL_SAMPLE = 400e-9
 
 
@@ -393,6 +393,30 @@ def sink_deck(header, netlist, vdd_logic, bus, enable_at=100e-9, stop=240e-9, st
 SINK_NAMES = ["off_cascode", "off_vx", "on_vx", "on_current", "on_gate", "on_diode", "on_cascode", "gate_current", "gate_gate",
               "gate_diode", "cascode_current", "cascode_cascode", "gate_capacitance", "cascode_capacitance"]
 
+
+
+# bus clamp's release
+
+def clamp_kick_deck(header, netlist, vdd, bus):
+    """The bus clamp opening with the bus held at its clamped level: the charge it leaves on the bus.
+
+    The clamp's gate falls in 0.2 ns, as from its level shifter. The charge that the held bus takes
+    is the overlap's coupling and the part of the channel charge that the device model returns to
+    the bus side; on the free bus it moves the level that the reset settling starts from.
+    """
+    lines = ["altseg model: bus clamp opening onto the held bus, for its charge kick",
+             *includes(header, netlist),
+             "Vlow vlow 0 {vdd_logic}",
+             f"Vbus near 0 {bus:.6f}",
+             f"Vgate clamp 0 pwl(0 {vdd:.4f} 10n {vdd:.4f} 10.2n 0)",
+             "Xclamp clamp near vlow 0 bus_clamp",
+             ".options method=gear reltol=1e-5",
+             *control(),
+             "tran 1p 40n",
+             "meas tran charge integ i(vbus) from=5n to=40n"]
+    lines += report("kick_charge", "charge")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 # charges onto the mirror gate, each device group apart
 
