@@ -279,7 +279,7 @@ def main():
         sink = blocks.values(blocks.run(folder, "sink", text), blocks.SINK_NAMES, "sink")
 
         # the clamp's release
-        text = blocks.clamp_kick_deck(header, netlist, vdd, pixel["clamped_bus"])
+        text = blocks.clamp_kick_deck(header, netlist, vdd)
         clamp = blocks.values(blocks.run(folder, "clamp_kick", text), ["kick_charge"], "clamp_kick")
 
         # the model

@@ -397,8 +397,8 @@ SINK_NAMES = ["off_cascode", "off_vx", "on_vx", "on_current", "on_gate", "on_dio
 
 # bus clamp's release
 
-def clamp_kick_deck(header, netlist, vdd, bus):
-    """The bus clamp opening with the bus held at its clamped level: the charge it leaves on the bus.
+def clamp_kick_deck(header, netlist, vdd):
+    """The bus clamp opening with the bus held at its clamp level: the charge it leaves on the bus.
 
     The clamp's gate falls in 0.2 ns, as from its level shifter. The charge that the held bus takes
     is the overlap's coupling and the part of the channel charge that the device model returns to
@@ -407,13 +407,13 @@ def clamp_kick_deck(header, netlist, vdd, bus):
     lines = ["altseg model: bus clamp opening onto the held bus, for its charge kick",
              *includes(header, netlist),
              "Vlow vlow 0 {vdd_logic}",
-             f"Vbus near 0 {bus:.6f}",
+             "Vbus near 0 {vdd_logic}",
              f"Vgate clamp 0 pwl(0 {vdd:.4f} 10n {vdd:.4f} 10.2n 0)",
              "Xclamp clamp near vlow 0 bus_clamp",
              ".options method=gear reltol=1e-5",
              *control(),
              "tran 1p 40n",
-             "meas tran charge integ i(vbus) from=5n to=40n"]
+             "meas tran charge integ i(vbus) from=9.9n to=40n"]
     lines += report("kick_charge", "charge")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
