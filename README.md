@@ -103,38 +103,69 @@ built yet is listed in `signoff/pending`, which CI prints.
 
 ## Row timeline
 
-A row is 100 clocks of 10 ns. The reset is hard, then soft: the pixel supply VPIX, which feeds
-both the reset and the follower drains, is pulled to VDDL for 20 ns while RST is high, so FD
-starts its soft reset from one level whatever the pixel saw before. The bus is clamped to VDDL
-through the reset, so neither the bus nor the follower's source carries the last row into FD.
-The shutter of the row an exposure ahead comes after the signal sample, with its own VPIX pulse
-that lasts until TX is fully on. Times are from the start of the row, in ns, and each signal is
-high over its interval.
+A row is 100 clocks of 10 ns. RST runs from a 4.5 V row-driver rail, so the native reset device is
+fully on and FD resets hard to the pixel supply VPIX, whatever the pixel saw before. VPIX, which
+feeds both the reset and the follower drains, is also pulled to the low rail VLOW for 20 ns while
+RST is high, and the shutter of the row an exposure ahead runs inside that same reset, so one VPIX
+pulse a row serves both. The bus is clamped to VLOW through the reset, so neither the bus nor the
+follower's source carries the last row into FD. TX's high level is 3.0 V, from a row-driver rail
+of its own. Times are from the start of the row, in ns, and each signal is high over its
+interval.
 
 | signal | rows | high |
 |---|---|---|
 | SEL, SEG | read row, its segment | 0 to 1000 |
 | CLAMP | column | 0 to 70 |
-| RST | read row | 0 to 60 |
-| RD (VPIX at VDDL) | column | 10 to 30, and 890 to 930 for the shutter |
-| SHR | column | 0 to 400 |
+| RST | read row and shutter row | 0 to 60 |
+| RD (VPIX at VLOW) | column | 10 to 30 |
+| TX | shutter row | 10 to 50 |
+| SHR | column | 0 to 370 |
 | TX | read row | 400 to 480 |
 | SHS | column | 490 to 880 |
-| EN | column | 0 to 890 |
-| RST | shutter row | 890 to 990 |
-| TX | shutter row | 900 to 980 |
+| EN | column | 0 to 900 |
 
-RST, TX and SEL of every unaddressed row stay low. A pixel integrates from the end of its shutter to
-its read's TX, so in the benches each read's charge arrives 150 to 250 ns into its read row.
+SHR falls three clocks before TX rises, and EN two clocks after SHS falls, because in an array the
+row lines come from row drivers at one side and the column phases (SHR, SHS, EN) run along the
+bottom from one side. Over 1,024 columns SHR reaches the far column 12 to 17 ns after the near one
+and TX about 0.6 ns, so a TX rising as SHR fell would reach FD before the far column's reset
+sample. The reset level is therefore sampled at 370 ns instead of the specification's 400 ns, 310
+ns after RST falls, which judges its settling 30 ns sooner than the specification's 340 ns. The
+column bench drives full row lines and full column-phase lines and holds both sample orders at
+the near and the far column. RST, TX and SEL of every unaddressed row stay low. A pixel
+integrates from the end of its shutter to its read's TX, so in the benches each read's charge
+arrives 150 to 250 ns into its read row.
 
-## Power sequence
+The integrator of an array must hold, at every pixel and its column: TX's rise (10% of its swing)
+after SHR's switch has opened (50%), and EN's fall (90%) after SHS's switch has opened (50%). The
+column bench prints both margins at the near and the far column (`margin_tx_near_ns`,
+`margin_tx_far_ns`, `margin_en_near_ns`, `margin_en_far_ns`). The converter must take OUTR and
+OUTS together between 880 ns, when SHS opens, and the next row's 0 ns, when SHR closes again.
 
-Either supply may come up first, with ramps from 100 ns to 100 us. The 1.8 V inputs must sit at
-their idle levels (all low) until both supplies are up. With 3.3 V first, every level-shifter
-output stays low while 1.8 V is still down. Once both supplies are up, every level-shifter output
-follows its input and the sink is off, or on within 2% of its held-on current when EN is high.
-The `startup` bench runs both orders with both ramps and counts every state that is not as
-intended (0 at every corner, the specification's row `startup`).
+## Supplies and power sequence
+
+| supply | level | what it feeds | network, one column's share of 1,024 |
+|---|---|---|---|
+| VDD | 3.3 V | sink, CDS, reset-drain pull-up and VPIX, level shifters | 0.2 ohm and 10 nF for the array |
+| VDDL | 1.8 V | 1.8 V inputs of the level shifters | 0.5 ohm and 2 nF |
+| VLOW | 1.8 V, sinks | the reset drain's pull-down and the bus clamp | 0.1 ohm and 10 nF |
+| VRSTH | 4.5 V | the row drivers of RST | row drivers' own rail |
+| VTXH | 3.0 V | the row drivers of TX | row drivers' own rail |
+
+VLOW takes the hard reset's charge, so no reset charge reaches the 1.8 V logic supply. It must be
+a rail that sinks: each pulse brings it about 4.8 pC a column, 0.55 mA peak a column (column bench,
+tt). The power row counts each supply's gross draw and never a current back into a supply, with
+the array lines' drivers (the full row lines and column phases, and their VRSTH and VTXH) at one
+column's share.
+
+Either of VDD and VDDL may come up first, with ramps from 100 ns to 100 us, and VLOW, VRSTH and
+VTXH come up with the first of them or after both. The 1.8 V inputs must sit at their idle levels
+(all low) until every supply is up. With VDD up and VLOW still down, each column's reset drain
+feeds VLOW from VPIX through its native pull-down (the start-up bench prints `vlow_backfeed_ua`),
+so VLOW's regulator must hold it at 0 V until its ramp, or VLOW must come up with VDD or before
+it. Once every supply is up, every level-shifter output follows its input and the sink is off, or
+on within 2% of its held-on current when EN is high. The `startup` bench runs both orders of VDD
+and VDDL, each with VLOW, VRSTH and VTXH first and last and with both ramps, and counts every state
+that is not as intended (the specification's row `startup`).
 
 ## Drawn segment
 
