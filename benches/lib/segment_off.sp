@@ -19,6 +19,7 @@ Vpd PD VSS 1.5
 * An idle FD floats at the soft-reset level its shutter left, about 2.5 V at every corner. 100 Mohm
 * sets it within the 24 us before the judged rows (10 us) and moves it by 0.2% of a kick in 20 ns.
 * The level ramps with the supplies: held at 2.5 V while VPIX was at 0 V, the operating point failed.
+* Its dc value is the level, for the noise bench's operating point with the supplies up.
 Rfd FD fdlevel 100Meg
-Vfd fdlevel VSS pwl(0 0 100n {vfd})
+Vfd fdlevel VSS dc {vfd} pwl(0 0 100n {vfd})
 .ends segment_off
