@@ -119,7 +119,7 @@ Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
 * low rail that takes the hard reset's and the clamp's charge, ideal here
-Vlow vlow 0 pwl(0 0 100n {vdd_logic})
+Vlow vlow 0 dc {vdd_logic} pwl(0 0 100n {vdd_logic})
 Xrd rd pnear vlow vsup 0 reset_drain
 Xclamp clamp near vlow 0 bus_clamp
 * ADC input, 100 fF as 2 units of 5.5u x 4.275u, 2 fF/um2 on (5.5+0.15) x (4.275+0.15) um2 = 50.0 fF each

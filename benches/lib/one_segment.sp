@@ -104,7 +104,7 @@ Vsink near sink_out 0
 Xsink sink_out ibias en enb vsup 0 sink
 Xcds near shr shrb shs shsb outr outs 0 cds
 * low rail that takes the hard reset's and the clamp's charge, ideal here
-Vlow vlow 0 pwl(0 0 100n {vdd_logic})
+Vlow vlow 0 dc {vdd_logic} pwl(0 0 100n {vdd_logic})
 Xrd rd pnear vlow vsup 0 reset_drain
 Xclamp clamp near vlow 0 bus_clamp
 * ADC input, 100 fF a side as two MIM units that fit the 7 um pitch, each 2 fF/um2 on (5.5+0.15)(4.275+0.15) um2 = 50 fF
