@@ -113,7 +113,7 @@ Xdrains31 0 p31 sky130_fd_pr__diode_pw2nd_05v5 area={32*(0.58+0.1218)} perim={32
 
 * global bus and reset-drain line, the read group at the far end
 Xwire g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 near bus_wire
-Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire
+Xwire_pix p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 pnear bus_wire w=0.26 cnom=0.321f
 
 Xbias ibias vsup 0 ibias
 Xsink near ibias en enb vsup 0 sink
