@@ -12,8 +12,8 @@ column current sink is on only inside each row's read window.
  PD ─ 4T pixel+SEG ─┴──[SEG]──┬──── ... 31 off SEG switches ... ──┬── CDS S/H ── OUTR, OUTS ── ADC 100 fF
                               │                                  ├── cascoded sink (EN, filtered mirror gate)
  pixel supply VPIX ───────────┴──────────────────────────────────┼── reset-drain driver (RD)
-                                                                  └── bus clamp to VDDL (CLAMP)
- 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V
+                                                                  └── bus clamp to VLOW (CLAMP)
+ 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V (RST 4.5 V, TX 3.0 V)
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, on the kit's 5 V devices
@@ -28,8 +28,8 @@ simulates its extracted netlist.
 | segment | `cells/segment.spice`, `layout/segment.py` | 32 pixels on one local bus, pixel 0 with the segment switch |
 | sink | `cells/sink.spice` | cascoded 12:1 mirror of IBIAS, filtered mirror gate, cascode gated by EN |
 | cds | `cells/cds.spice` | two 300 fF hold capacitors of five MIM units each, NMOS switches with half-size dummies |
-| reset_drain | `cells/reset_drain.spice` | drives the pixel supply VPIX at VDD, or at VDDL for a hard reset |
-| bus_clamp | `cells/bus_clamp.spice` | holds the bus at VDDL while the read row resets |
+| reset_drain | `cells/reset_drain.spice` | drives the pixel supply VPIX at VDD, or at VLOW for a hard reset |
+| bus_clamp | `cells/bus_clamp.spice` | holds the bus at VLOW while the read row resets |
 | level_shifter | `cells/level_shifter.spice` | 1.8 V to 3.3 V latch with inverter drivers; TX uses a slow pull-up |
 
 ## Results

@@ -23,15 +23,15 @@ drawn yet, and their strip of 7 um by about 465 um is an estimate from the netli
  PD ─ 4T pixel+SEG ─┴──[SEG]──┬──── ... 31 off SEG switches ... ──┬── CDS S/H ── OUTR, OUTS ── ADC 100 fF
                               │                                  ├── cascoded sink (EN, filtered mirror gate)
  pixel supply VPIX ───────────┴──────────────────────────────────┼── reset-drain driver (RD)
-                                                                  └── bus clamp to VDDL (CLAMP)
- 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V
+                                                                  └── bus clamp to VLOW (CLAMP)
+ 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V (RST 4.5 V, TX 3.0 V)
 ```
 
 The selected pixel's source follower drives its local bus through SEL, and the global bus through
 SEG. The sink sits at the near end of the global bus, beside the CDS sample-and-hold, and segment
 0 is the far end. The pixel supply VPIX feeds both the reset drains and the follower drains. The
-reset-drain driver holds it at VDD and pulls it to VDDL for the hard part of each reset, and the
-bus clamp holds the bus at VDDL while the read row resets. The sink mirrors IBIAS 12 times through
+reset-drain driver holds it at VDD and pulls it to VLOW during each reset, and the
+bus clamp holds the bus at VLOW while the read row resets. The sink mirrors IBIAS 12 times through
 a cascode whose gate EN switches, and its mirror gate stays biased behind a filter in every phase,
 so the current returns quickly when EN rises.
 
@@ -41,6 +41,9 @@ so the current returns quickly when EN rises.
 |---|---|---|---|---|
 | VDD | 3.135 | 3.3 | 3.465 | V |
 | VDDL | 1.71 | 1.8 | 1.89 | V |
+| VLOW, a rail that sinks | 1.71 | 1.8 | 1.89 | V |
+| VRSTH, the row drivers' RST rail | | 4.5 | | V |
+| VTXH, the row drivers' TX rail | | 3.0 | | V |
 | temperature | -20 | 27 | 85 | C |
 | IBIAS, from the sensor's bias generator | | 1 | | uA |
 | row time, 100 clocks | | 1 | | us |
@@ -48,7 +51,10 @@ so the current returns quickly when EN rises.
 | ADC input on each of OUTR and OUTS | | 100 | | fF |
 
 The figures below are judged at four corners. The slow corners take resistors and capacitors
-high, and the fast one takes them low.
+high, and the fast one takes them low, for the kit's devices and for the bus and row wires, whose
+sheet resistance, width tolerance, temperature coefficient and dielectric follow the corner. VLOW
+follows VDDL's level at each corner, and VRSTH and VTXH are held at 4.5 and 3.0 V at every
+corner.
 
 | corner | process | VDD (V) | VDDL (V) | temperature (C) | what it bounds |
 |---|---|---|---|---|---|
@@ -62,7 +68,8 @@ high, and the fast one takes them low.
 | pin | type | level | function |
 |---|---|---|---|
 | VDD | supply | 3.3 V | pixels (through VPIX), sink, CDS and the level shifters' outputs |
-| VDDL | supply | 1.8 V | level-shifter inputs, the hard-reset level of VPIX and the bus clamp level |
+| VDDL | supply | 1.8 V | level-shifter inputs |
+| VLOW | supply, sinks | 1.8 V | the hard-reset level of VPIX and the bus clamp level; takes the reset's charge |
 | VSS | ground | 0 V | substrate, hold and filter capacitor bottom plates |
 | IBIAS | analog input | 1 uA into the pin | sink reference, mirrored 12 times |
 | TX[1023:0] | row input | 1.8 V | transfer gate of each row, read and shutter |
@@ -72,17 +79,18 @@ high, and the fast one takes them low.
 | SHR | column input | 1.8 V | reset sample, taken as SHR falls |
 | SHS | column input | 1.8 V | signal sample, taken as SHS falls |
 | EN | column input | 1.8 V | sink enable, high in the read window |
-| RD | column input | 1.8 V | pulls VPIX to VDDL for the hard reset |
-| CLAMP | column input | 1.8 V | clamps the bus to VDDL through the reset |
+| RD | column input | 1.8 V | pulls VPIX to VLOW for the hard reset |
+| CLAMP | column input | 1.8 V | clamps the bus to VLOW through the reset |
 | OUTR | analog output | 3.3 V domain | held reset level of the bus |
 | OUTS | analog output | 3.3 V domain | held signal level of the bus |
 
 Every 1.8 V input goes through a level shifter (a 1.8 V inverter, a cross-coupled 3.3 V latch and
-an inverter driver) to its 3.3 V line. The row and segment lines are shared by every column, so
-their level shifters belong with the row drivers at the side of the array. The benches load each
-with one pixel gate and 7 um of row line, the column's share of its row. The level shifter of TX has a starved pull-up that
-rises in about 10 ns. The column phases (SHR, SHS, EN, RD and CLAMP) are also common to every
-column. The CDS output is OUTR minus OUTS. Each output holds the bus on 300 fF, and the benches
+an inverter driver) to its line. The row and segment lines are shared by every column, so
+their level shifters belong with the row drivers at the side of the array, those of RST on
+VRSTH (4.5 V) and those of TX on VTXH (3.0 V). The column bench drives them as full lines across
+1,024 columns, with each column's gate load and the wire at the corner, from one side. The column
+phases (SHR, SHS, EN, RD and CLAMP) are also common to every column, and SHR, SHS and EN run along
+the bottom of the array as full lines in the column bench too. The CDS output is OUTR minus OUTS. Each output holds the bus on 300 fF, and the benches
 load each with the ADC's 100 fF.
 
 The photodiode is not part of the IP. Each pixel's transfer gate ends in a contacted diffusion
@@ -91,25 +99,23 @@ factor of 31%). The benches model it as a pinned photodiode that empties complet
 
 ## Row timing
 
-A row is 100 clocks of 10 ns. The reset is hard, then soft. VPIX is pulled to VDDL for 20 ns
-while RST is high, so FD starts its soft reset from one level whatever the pixel saw before, and
-the bus is clamped to VDDL through the reset so that neither the bus nor the follower's source
-carries the last row into FD. The shutter of the row an exposure ahead follows the signal sample,
-with its own VPIX pulse that lasts until TX is fully on. Times are from the start of the row in
-ns, and each signal is high over its interval.
+A row is 100 clocks of 10 ns. RST runs from VRSTH, so FD resets hard to VPIX whatever it held
+before, and VPIX is pulled to VLOW for 20 ns while RST is high. The shutter of the row an exposure
+ahead runs inside the read's reset, so one VPIX pulse a row serves both, and the bus is clamped to
+VLOW through the reset so that neither the bus nor the follower's source carries the last row into
+FD. Times are from the start of the row in ns, and each signal is high over its interval.
 
 | signal | rows | high |
 |---|---|---|
 | SEL, SEG | read row, its segment | 0 to 1000 |
 | CLAMP | column | 0 to 70 |
-| RST | read row | 0 to 60 |
-| RD (VPIX at VDDL) | column | 10 to 30, and 890 to 930 for the shutter |
-| SHR | column | 0 to 400 |
+| RST | read row and shutter row | 0 to 60 |
+| RD (VPIX at VLOW) | column | 10 to 30 |
+| TX | shutter row | 10 to 50 |
+| SHR | column | 0 to 370 |
 | TX | read row | 400 to 480 |
 | SHS | column | 490 to 880 |
-| EN | column | 0 to 890 |
-| RST | shutter row | 890 to 990 |
-| TX | shutter row | 900 to 980 |
+| EN | column | 0 to 900 |
 
 One character below is one 10 ns clock, with `-` high and `_` low.
 
@@ -119,42 +125,54 @@ ns           0                   200                 400                 600    
 SEL, SEG     ----------------------------------------------------------------------------------------------------
 CLAMP        -------_____________________________________________________________________________________________
 RST          ------______________________________________________________________________________________________
-RD           _--______________________________________________________________________________________----_______
-SHR          ----------------------------------------____________________________________________________________
+RD           _--_________________________________________________________________________________________________
+SHR          -------------------------------------_______________________________________________________________
 TX           ________________________________________--------____________________________________________________
 SHS          _________________________________________________---------------------------------------____________
-EN           -----------------------------------------------------------------------------------------___________
-RST shutter  _________________________________________________________________________________________----------_
-TX shutter   __________________________________________________________________________________________--------__
-                                                     ^                                               ^
-                                                     reset sampled                                   signal sampled
+EN           ------------------------------------------------------------------------------------------__________
+RST shutter  ------______________________________________________________________________________________________
+TX shutter   _----_______________________________________________________________________________________________
+                                                  ^                                                  ^
+                                                  reset sampled                                      signal sampled
 ```
 
-RST, TX and SEL of every row that is neither read nor shuttered stay low. Two edges are close by
-design. TX rises as SHR falls, and its kick on FD must not reach OUTR before the SHR switch has
-opened, which the slow TX edge and the fast SHR and SHS falling edges ensure. EN falls 10 ns after
-SHS, because the sink's turn-off would lift the bus by several mV/ns while the signal is sampled.
-The column bench prints both margins at every corner (rows `sample_order_tx` and
-`sample_order_en`). A pixel integrates from the fall of its shutter TX to the fall of its read
-TX, so with an exposure of N rows (N at least 1) it integrates for N us less 0.5 us.
+RST, TX and SEL of every row that is neither read nor shuttered stay low. In an array the row
+lines come from the side and the column phases run along the bottom from one side, so over 1,024
+columns SHR reaches the far column 12 to 17 ns after the near one, and TX about 0.6 ns. SHR
+therefore falls three clocks before TX rises, so the reset is sampled at 370 ns rather than the
+specification's 400 ns, and EN falls two clocks after SHS, because SHS's line is slower than EN's.
+The integrator must hold at every pixel and its column: TX's rise (10% of its swing) after SHR's
+switch has opened (50%), and EN's fall (90%) after SHS's switch has opened (50%). The column bench
+prints both margins at the near and the far column and judges the worse (rows `sample_order_tx`
+and `sample_order_en`). A pixel integrates from the fall of its shutter TX to the fall of its read
+TX, so with an exposure of N rows (N at least 1) it integrates for N us plus 0.43 us.
+
+The converter must take OUTR and OUTS together between 880 ns, when SHS opens, and the next row's
+0 ns, when SHR closes again: a window of 120 ns a row.
 
 ## Power sequence
 
-Either supply may come up first, with ramps from 100 ns to 100 us. The 1.8 V inputs must stay
-low until both supplies are up. With VDD first, every level-shifter output stays low while VDDL is
-still down. Once both supplies are up, every level-shifter output follows its input, and the sink
-is off, or within 2% of its held-on current when EN is high. The `startup` bench runs both orders
-with both ramps at every corner and counts every state that is not as intended (row
-`startup_states`).
+Either of VDD and VDDL may come up first, with ramps from 100 ns to 100 us, and VLOW, VRSTH and
+VTXH come up with the first of them or after both. The 1.8 V inputs must stay low until every
+supply is up. With VDD first, every level-shifter output stays low while VDDL is still down. With
+VDD up and VLOW still down, each column's reset drain feeds VLOW from VPIX through its native
+pull-down, so VLOW's regulator must hold it at 0 V until its ramp or come up with VDD. Once every
+supply is up, every level-shifter output follows its input, and the sink is off, or within 2% of
+its held-on current when EN is high. The `startup` bench runs both orders of VDD and VDDL, each
+with VLOW, VRSTH and VTXH first and last, with both ramps at every corner, and counts every state
+that is not as intended (the specification's row `startup`).
 
 ## Row sequencer
 
 The row sequencer (`rtl/row_sequencer.sv`) drives the row addresses, the read row's phases and the
 column phases from the 100 MHz clock. It counts 100 clocks a row and steps the read and shutter
-rows together at the end of every row, wrapping after row 1023. While `rst_n` is low it takes
-`start_row` and `exposure`, and the first clock edge after `rst_n` rises begins the start row at
-clock 0. Every output is a flip-flop that `rst_n` clears asynchronously, so a reset idles the
-row lines and the column phases at once. `rst_n` has no synchroniser, because the first edge
+rows together at the end of every row, wrapping after row 1023. The first clock edge after
+`rst_n` rises takes `start_row` and `exposure` from their inputs and begins the start row at clock
+0. Every output and every row address is a flip-flop that `rst_n` clears asynchronously, so a reset
+idles the row lines and the column phases at once and leaves nothing unknown, even if it sees no
+clock edge. The minimum reset is `rst_n` low for 2 ns, with no clock edge needed, released a
+recovery time before a rising edge of `clk`; `start_row` and `exposure` must be stable over that
+first edge. `rst_n` has no synchroniser, because the first edge
 after its release must begin the row, so its source must release it away from the rising edge
 of `clk`.
 
