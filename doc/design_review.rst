@@ -225,3 +225,117 @@ results, on the extracted segment unless the entry says schematic.
        15% fast in a scratch run of the model bench.
      - ``model`` ``settle_error_pct`` 6.2, 5.5, 5.7 and 9.8% at tt, ss_cold, ss_hot and ff_hot (CI
        run at 47928ff)
+
+Review of the built column
+--------------------------
+
+The release was then read as at a design review, and the plan was read again after its rewrite.
+The cases continue the numbering (R17 to R36). R31 and R32 belong to the drawn column bottom and
+are covered with it. Figures in the last column are from the CI run named in the README's
+results unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R17, R27, R34
+     - The bench photodiode kept 14% of 12,000 e- after its transfer, because its 2 fF floor rose
+       with TX, so the swing signed against the FD step was about three times the swing in charge.
+       A photodiode held at its pinning level instead would turn TX into a reset path (R27), and
+       INL over a full well set at 10% gain loss cannot reach 0.5% (R34).
+     - serious
+     - The photodiode model (``ppd``) keeps its electrons on a node of its own, holds no charge
+       above its 1.5 V pinning level and is never held by a source: electrons leave only while
+       TX's channel lies above the well's potential, at a rate that vanishes with the charge, so an
+       emptied photodiode supplies none and TX's coupling stays off the well. With complete
+       transfer the swing in charge fell to 238 mV at ss_cold, because FD's soft reset left it
+       only about 0.3 V above TX's channel potential. RST now runs from a 4.5 V row-driver rail, so
+       FD resets hard to the pixel supply, and TX's high level is 3.0 V. ``swing`` judges the
+       output against electrons from the dark read, and the model's INL ramp runs to the full well.
+     - ``transfer`` ``pd_left_pct`` at every corner (row ``pd_left``) and its 0 e- case;
+       ``swing`` ``out_mv``, ``full_well_e`` and ``gain_uv_per_e`` at ss_cold (row
+       ``cds_swing``); ``model`` ``inl_pct`` at every corner (stretch row ``model_inl``);
+       every bench that reads prints the electrons left after TX
+   * - R18, R28, R35
+     - The hard reset pushed 2.7 pC per column into the 1.8 V logic supply, the power row clipped
+       that return and the supply's own draw, and the idle pixels' load on VPIX was undercounted.
+       With VDD first, the reset drain back-feeds an unpowered low rail.
+     - serious
+     - The reset drain and the clamp take their own low rail VLOW, a pin that sinks. Each supply
+       of the column bench sees one column's share of a supply network (series resistance and
+       decoupling). The power row counts each supply's gross draw. ``segment_off`` gives each idle
+       pixel its follower, reset and transfer devices on VPIX, VPIX's wire takes the drawn
+       segment's width, and the shutter has no hard reset, which halves the charge VPIX moves.
+       The power sequence states VLOW's order.
+     - ``column`` ``power_uw`` at tt (row ``power``) and the supplies' figures; ``startup`` with
+       VLOW and the row drivers' rails first and last (row ``startup``)
+   * - R19
+     - The bus wire's R and C were the same at every corner.
+     - serious
+     - The bus and row wires are the kit's met2 and met3 resistors, whose sheet resistance, width
+       tolerance and temperature coefficient follow the corner, and their capacitance takes the
+       cap corner's dielectric factor from the kit's extraction rules.
+     - every bench with the wire prints ``bus_wire_r_ohm`` and ``bus_wire_c_ff`` at its corner
+   * - R20
+     - The model's wake-up was read from the sink's own transient, so it could not disagree with
+       it, and its settle errors were tails alone.
+     - major
+     - The kick is the charge that M1 and Md push onto the mirror gate, each simulated alone with
+       the gate held, over the gate's capacitance, with the filter's time constant. The model's
+       settle rows say that they are the exponential tails alone.
+     - ``model`` ``wake_difference_pct`` at every corner (row ``model_wake_against_transistors``)
+   * - R21
+     - A power-up reset that saw no clock edge left the start row and exposure unknown.
+     - major
+     - Every address and output is a flip-flop cleared by the reset without a clock, and the first
+       edge after release takes the start row and exposure from their inputs. The minimum reset
+       is stated in the datasheet.
+     - ``sequencer`` reset test (rst_n low 0 to 2 ns, first edge at 5 ns), row
+       ``sequencer_reset``; ``flow`` on the changed RTL
+   * - R22, R29, R30
+     - The sample order rested on 1.6 to 2.6 ns with 7 um of row line, while in an array the row
+       lines come from the side and SHR runs along the bottom, 6 to 9 ns later at the far column.
+     - major
+     - The column bench drives full row lines and full SHR, SHS and EN lines (RC and every
+       column's gate load) from their own sources at one side and judges the order at the near
+       and the far column. SHR now falls at 370 ns, three clocks before TX rises, and EN at
+       900 ns, two clocks after SHS, because the phases reach the far column 12 to 17 ns after the
+       near one. The lines count one column's share in the power row.
+     - ``column`` ``margin_tx_ns`` and ``margin_en_ns``, the worse of near and far (rows
+       ``sample_order_tx`` and ``sample_order_en``)
+   * - R23
+     - Reads were not converged at the benches' tolerances.
+     - minor
+     - ``make convergence`` runs the column, history and swing benches at tt at their own
+       tolerance and ten times tighter, and writes the differences.
+     - the recorded convergence run in the README
+   * - R24
+     - The model's noise summed fewer parts when spectra were missing, swing counted from 0 V, and
+       its measures reused names.
+     - minor
+     - Both fail on a missing part, swing counts from the dark read and names each measure apart,
+       and the worse-of pick is tested in both orders.
+     - ``tests/test_model.py``, ``tests/test_swing.py``
+   * - R25, R33
+     - The converter's window, sampling switch and kickback were in no bench.
+     - minor
+     - The judged benches keep the fixed 100 fF. The ``converter`` bench puts a sampling switch
+       with a 100 fF capacitor reset before each conversion behind OUTR and OUTS, and prints the
+       kickback and the carry into the next read.
+     - ``converter`` at every corner (row ``converter_carry``); the datasheet's window
+   * - R26
+     - The plots named a machine path as their run.
+     - minor
+     - Every plot names its run by commit, configuration, bench and corner.
+     - the plots in ``doc/``
+   * - R36
+     - The plan's budget table disagreed with itself and with the README.
+     - minor
+     - The plan is read-only to the project, so the README carries the budget table, each figure
+       with its run and machine.
+     - the README's budget table

@@ -271,9 +271,15 @@ the bus falls. Capacitances come from AC test sources on the extracted segment a
 bottom, the follower's and the switches' parameters from operating points of the schematic pixel
 on the bus wire and the sink, and FD's charge-to-voltage curve from pixel 31 of the extracted
 segment reading 0 to 20,000 e-. The levels between which each step settles come from the
-transistor read, because FD floats and its reset level is not a model parameter. Wake-up is the
-kick that the sink block's own wake leaves on the mirror gate, carried back to the EN edge through
-the filter's time constant. Noise is the follower, sink and wire parts of a .noise run of the
+transistor read, because FD floats and its reset level is not a model parameter, and the reset
+step starts from the level that the clamp leaves as it opens: the charge that the clamp's release
+puts on a held bus, measured on the clamp alone, over the bus and hold capacitance. Wake-up is
+predicted from the charges that M1's fingers and the wake-charge cancel device Md push onto the
+mirror gate, each simulated alone with the gate held by a source while its other node moves
+between the sink's off and on levels, over the gate's own capacitance from an AC test, carried to
+the EN edge through the filter's time constant, the mirror's gm/I and the cascode's recovery. The
+model bench also runs the transistors' single wake and prints the difference
+(`wake_difference_pct`, row `model_wake_against_transistors`). Noise is the follower, sink and wire parts of a .noise run of the
 pixel block through the model's bus pole with the CDS weighting, SEL and SEG as 4kT R_on, and kT/C
 of the hold capacitors; the level shifters' part is not in the model.
 
@@ -281,9 +287,11 @@ The judged row of the model's read holds its reset sample to 700 ns and SHS to 1
 levels settle fully even in a faulty column, and its charge arrives during the hard reset, because
 a photodiode filling later couples into FD and moves the bus while the reset level settles. The
 model's own errors are taken at the timeline's sample instants and held at the specification's
-limits by project rows. The model's transfer loses about 40% of its gain above about 10,000 e-,
-where the photodiode keeps part of its charge during TX, so the stretch row `model_inl` is not met
-(listed in `signoff/pending`).
+limits by project rows. They are the exponential tails of slew and one time constant alone, with
+no slow term (the sink's recovery, FD's coupling), so those rows can fail only on a gross fault.
+The INL ramp runs from 0 to the full well (16,100 e-, the swing's 10% gain point at ss_cold). Over
+a full well set at 10% gain loss, INL meets 0.5% at tt and ss_cold but not at the hot corners, so
+the stretch row `model_inl` stays listed in `signoff/pending`.
 
 | figure (CI run at 47928ff) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -325,13 +333,15 @@ lock's corners, outside CI; its figures are in `doc/crossings.md`.
 
 | bench | deck | what it judges |
 |---|---|---|
-| column | `benches/column.sp` | dark row 30, bright row 31 on segment 0, dark row 32 on segment 1, after six rows of reads, driven by the sequencer and decoder through d_cosim; read, settling against per-sample reference runs with the bench clock stopped, power, sample-order margins, FD's reset level of each row, and every run's logic edges |
+| column | `benches/column.sp` | dark row 30, bright row 31 on segment 0, dark row 32 on segment 1, after six rows of reads, driven by the sequencer and decoder through d_cosim, with full row lines and column-phase lines and each supply through its network; read, settling against per-sample reference runs with the bench clock stopped, power of gross draws, sample-order margins at the near and far column, FD's reset level of each row, electrons left after TX, the wire's R and C, and every run's logic edges |
+| transfer | `benches/transfer.sp` | one column reading 0 e-, 12,000 e- and 24,000 e- after their shutters; TX's own feedthrough at 0 e- and the electrons left in the photodiode after TX (`pd_left_pct`) |
+| converter | `benches/converter.sp` | a converter sampling switch with 100 fF, reset before each conversion, behind OUTR and OUTS; kickback and the carry into the next read |
 | history | `benches/history.sp` | 0 and 12,000 e- read after dark, 12,000 e- and saturated rows, and after a full or an empty shutter; the largest difference is `lag_mv` |
 | sink | `benches/sink.sp` | wake-up against a run with EN held on, one wake after a long off time and 36 rows back to back, and leakage |
 | startup | `benches/startup.sp` | both supply orders with 100 ns and 100 us ramps; wrong states of the sink and of every level shifter |
 | noise | `benches/noise.sp` | .noise at the signal phase of a row after a read row, FD held at its transient level, CDS weighting, kT/C; parts printed apart, level shifters included |
 | fpn | `benches/fpn.sp` | one dark row, 30 fixed-seed mismatch samples; offset, TX margin of each sample, and the threshold draw of the CDS switches |
-| swing | `benches/swing.py` | charge ramp at ss_cold after a dark and after a saturated row; the output where the gain from FD falls 10% |
+| swing | `benches/swing.py` | charge ramp at ss_cold after a dark and after a saturated row; the output from the dark read where the gain from charge has fallen 10%, the full well and the conversion gain |
 | compare | `benches/compare.sp` | the bright-minus-dark read on a conventional column with 992 lumped select switches, each column with a dark twin |
 | segment_drop | `benches/segment_drop.sp` | the drop across SEL and SEG at 12 uA, in `signoff/segment.toml` |
 | model | `benches/model.py` | block simulations at the corner, the Python model, and a transistor read of 20,000 e- on segment 0; `settle_error_pct`, the model's own errors at both samples, its wake-up, INL and read noise |
