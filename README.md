@@ -101,6 +101,21 @@ ramp then sets every node, and the noise deck's own operating point at the signa
 checked against the transient (row `noise_operating_point`). Everything that is not met or not
 built yet is listed in `signoff/pending`, which CI prints.
 
+## Budgets
+
+The plan's budgets against what was measured. Every measured figure is from the CI run named
+under Results, on this project's machine (8 cores), unless the line names another run.
+
+| quantity | budget | limit | measured |
+|---|---|---|---|
+| power at tt, every supply's gross draw | 60 uW | 70 uW | @POWER@ |
+| signal settling to 1 mV at ss_hot | 250 ns | 400 ns | @SETTLE@ |
+| swing in charge at ss_cold | 700 mV | 600 mV | @SWING@ |
+| read noise, worst corner | 500 uV | 700 uV | @NOISE@ |
+| column offset, sigma | 1 mV | 3 mV | @FPN@ |
+| lag, every corner | 0.5 mV | 1 mV | @LAG@ |
+| CI on 8 cores | 30 min, 200 CPU-min | 120 min | @CI@ |
+
 ## Row timeline
 
 A row is 100 clocks of 10 ns. RST runs from a 4.5 V row-driver rail, so the native reset device is
