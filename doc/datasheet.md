@@ -202,6 +202,49 @@ with slow and fast corners and a 5% derate.
 | worst slack, slow and fast corners with 5% derate (ns) | 0.25 |
 | routing violations | 0 |
 
+## Pixel transfer
+
+The photodiode model holds no charge above its 1.5 V pinning level and empties completely through
+TX; the figures below count every output from the dark read of the same pixel.
+
+| figure | value | corner, bench |
+|---|---|---|
+| full well, the charge where the gain from charge has fallen 10% | @FW@ e- | ss_cold, swing (worst corner) |
+| linear swing at the CDS output, from the dark read | @SWING@ mV | ss_cold, swing |
+| conversion gain at the CDS output, first 2,000 e- | @CG@ uV/e- | ss_cold, swing |
+| read noise | @NOISE_E@ e- rms | ss_cold, noise |
+| dynamic range, full well over read noise | @DR@ | ss_cold |
+| electrons left in the photodiode after TX, worst of 12,000 e- and the full well | @LEFT@ % | every corner, transfer |
+| FD's move at 0 e-, TX's own feedthrough | @ZERO@ mV | tt, transfer |
+
+The model's INL over 0 to the full well is given under Results (stretch row `model_inl`), and
+over 0 to 12,000 e- it is @INL12@ % at tt (model bench).
+
+## Supplies
+
+Each supply of the column bench comes through one column's share of a supply network: the
+array's series resistance times 1,024 and its decoupling over 1,024.
+
+| supply | network for the array | per column at tt (column bench) |
+|---|---|---|
+| VDD | 0.2 ohm, 10 nF | @VDD_UW@ uW gross, droop @VDD_DROOP@ mV |
+| VDDL | 0.5 ohm, 2 nF | @VDDL_UW@ uW gross |
+| VLOW | 0.1 ohm, 10 nF | @VLOW_UW@ uW sourced; takes @VLOW_UA@ uA, @VLOW_PC@ pC a pulse, @VLOW_MA@ mA peak; rises @VLOW_MV@ mV |
+| array lines, VRSTH and VTXH | drivers' own rails | @LINES_UW@ uW, one column's share |
+
+## Wires at the corners
+
+The bus wire is 32 sections of met2 0.3 um, each 224 um, and the row wires are met3 0.34 um. Both
+take the kit's sheet resistance, width tolerance and temperature coefficient at the corner, and
+the cap corner's dielectric. The figures are the whole bus wire, as each bench prints it.
+
+| corner | R (ohm) | C (fF) |
+|---|---|---|
+| tt | 3,405.5 | 1,046.5 |
+| ss_cold | 3,691.1 | 1,175.2 |
+| ss_hot | 5,129.0 | 1,175.2 |
+| ff_hot | 3,107.6 | 935.6 |
+
 ## Results
 
 The tables below list every row that signoff judges, in `signoff/altseg.toml` and in
