@@ -236,14 +236,15 @@ array's series resistance times 1,024 and its decoupling over 1,024.
 
 The bus wire is 32 sections of met2 0.3 um, each 224 um, and the row wires are met3 0.34 um. Both
 take the kit's sheet resistance, width tolerance and temperature coefficient at the corner, and
-the cap corner's dielectric. The figures are the whole bus wire, as each bench prints it.
+the cap corner's dielectric. The figures are the whole bus wire, as the sink bench prints it
+(`bus_wire_r_ohm`, `bus_wire_c_ff`); the benches that hold drawn segments print their own share.
 
 | corner | R (ohm) | C (fF) |
 |---|---|---|
-| tt | 3,405.5 | 1,046.5 |
-| ss_cold | 3,691.1 | 1,175.2 |
-| ss_hot | 5,129.0 | 1,175.2 |
-| ff_hot | 3,107.6 | 935.6 |
+| tt | @WR_tt@ | @WC_tt@ |
+| ss_cold | @WR_ss_cold@ | @WC_ss_cold@ |
+| ss_hot | @WR_ss_hot@ | @WC_ss_hot@ |
+| ff_hot | @WR_ff_hot@ | @WC_ff_hot@ |
 
 ## Results
 
