@@ -236,8 +236,9 @@ array's series resistance times 1,024 and its decoupling over 1,024.
 
 The bus wire is 32 sections of met2 0.3 um, each 224 um, and the row wires are met3 0.34 um. Both
 take the kit's sheet resistance, width tolerance and temperature coefficient at the corner, and
-the cap corner's dielectric. The figures are the whole bus wire, as the sink bench prints it
-(`bus_wire_r_ohm`, `bus_wire_c_ff`); the benches that hold drawn segments print their own share.
+the cap corner's dielectric. The figures are the column bench's (`bus_wire_r_ohm`,
+`bus_wire_c_ff`): R is the whole wire, and C leaves out the two drawn segments' sections, whose
+wire is in their extracted netlist.
 
 | corner | R (ohm) | C (fF) |
 |---|---|---|
