@@ -398,3 +398,19 @@ that parameter leaves out the temperature coefficients. The report now applies t
 matched DC and AC measurements at the four corners. ngspice also drops the kit's tref (30 C) on
 its metal resistors, so their coefficients count from 27 C, about 1% more resistance at 85 C
 than the kit intends; this is left as the kit gives it.
+
+## Logic edges parked mid-swing at the hot corners
+
+With the full array lines in the column bench, the sequencer's edges at ss_hot and ff_hot (85 C,
+1.71 V) arrived 0.9 to 1.3 ns late at the drivers' inputs, 98 of 200 checked in each corner
+(column bench on the merged repairs, and on the supply branch). The waveforms showed each edge of
+the bench's logic-to-analog bridge stop at exactly mid-swing for about 1.3 ns and then finish.
+With the bridge's level for an unknown input set to 0.3 V instead of its mid-swing default, the
+edges stopped at 0.3 V instead, rising and falling alike (scratch column runs at ss_hot to 24.6 us),
+so the bridge saw an unknown input for that time, although the Verilator model is two-state and
+its shim never sends one. Sharper bridge ramps (0.2 ns), a clock threshold at 45% of the logic
+supply, and 100 ps of delay in the co-simulation or in the clock's input bridge each left the
+edges late. The edge check now reads each edge a tenth of the way into the bridge's ramp (rising at
+10%, falling at 90% of the logic supply), where the logic's own timing shows and the parked level
+does not, with the same 0.5 ns tolerance. The parked edges still delay the drivers by up to
+1.3 ns at those corners, and the sample-order margins, measured at the analog lines, include it.
