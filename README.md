@@ -84,14 +84,15 @@ there hold no per-instance draw of voff or nfactor, and the one of toxe is comme
 subcircuits. The offset bench prints the draw of the two CDS switches, and the spread of their
 difference over the 30 samples (8.8 mV at tt, 8.2 mV expected) shows that the run moves them.
 
-The dark read sits 30 mV above zero at tt. It comes from TX's pulse, which leaves its channel
-charge on FD as it turns off, and in the bench's photodiode model from the emptied photodiode's
-floor charge. Both are the same in every row, and the CDS output's range is counted from the dark
-read. The column bench also prints FD's reset level in each of its three rows (2.521 to 2.522 V at
-tt), the bus level after the reset at the far and the near end, and the step on which signal
-settling is judged. The waveform of rows 30 to 32 at tt is in `doc/column_rows.png`, made by
-`tools/plot_column.py` from the column deck of the earlier CI run at dac42b8, which drove the rows
-from PWL sources; it was not made again for the sequencer-driven deck.
+The dark read sits @DARK@ mV above zero at tt. It comes from TX's pulse, which leaves its channel
+charge on FD as it turns off: the bench's photodiode holds no charge above its 1.5 V pinning level
+and an emptied one gives no electrons, so at 0 e- FD moves by TX's own feedthrough alone (the
+transfer bench's 0 e- case). It is the same in every row, and the CDS output's range is counted
+from the dark read. The column bench also prints FD's reset level in each of its three rows, the
+bus level after the reset at the far and the near end, the electrons left in each read's
+photodiode after TX, and the step on which signal settling is judged. The waveform of rows 30 to
+32 at tt is in `doc/column_rows.png`, made by `tools/plot_column.py` from the column deck of the
+CI run named above, driven by the sequencer.
 
 ![column rows 30 to 32 at tt](doc/column_rows.png)
 
@@ -319,8 +320,9 @@ the stretch row `model_inl` stays listed in `signoff/pending`.
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator, the stock OpenROAD
 flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest and gdstk, and
 `signoff`, the sign-off command installed on this machine. Only a run of `signoff` whose last
-line is SIGNOFF PASS is signed off. `signoff/pending` now holds only the project's own rows: the
-stretch row `model_inl`, which is not met and gates nothing. The plot
+line is SIGNOFF PASS is signed off. `signoff/pending` holds only the project's own rows: the
+stretch row `model_inl`, met at tt and ss_cold and not at the hot corners, which gates nothing,
+and the level shifters' part of the model's read noise, which the model leaves out. The plot
 scripts (`tools/plot_column.py`, `tools/plot_datasheet.py`) also need matplotlib, which CI does
 not install.
 
@@ -337,9 +339,18 @@ make logic       # builds the sequencer and decoder for the column bench's d_cos
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages with `make venv`, builds the
 tables and the layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
-`make test`. In the run named under Results it took 65 minutes on 8 cores and 452 CPU-minutes,
-above the project's aim of 30 minutes and about 60 CPU-minutes. Most of it goes to the column
-bench (six 27 us transients a corner), the 90 offset samples and the history bench at reltol 1e-5.
+`make test`. In the run named under Results it took @CI_MIN@ minutes on 8 cores and @CI_CPU@
+CPU-minutes, above the project's aim of 30 minutes. Most of it goes to the column bench (six 27 us
+transients a corner, now with full row lines and column-phase lines), the 90 offset samples and
+the history bench at reltol 1e-5.
+
+`make convergence` runs the benches whose absolute level a row judges once more at ten times
+tighter tolerance with a 1 ns step, outside CI, and writes the difference, the numerical
+uncertainty of each figure (design review, R23). It was run on the model branch before the review
+repairs were merged (column and history at tt at 53a6878, swing at ss_cold at 4fd9ae8), not on the
+commit of the results above: the 12,000 e- read moved 1.0 mV, the settling step 1.6 mV, lag
+0.05 mV, and the swing 28.4 mV (4%), the swing's search being the most sensitive to the time step.
+Compare, noise, offset and sink had no tighter run.
 One bench at one corner is `make bench BENCH=noise CORNER=ss_hot`. `make crossings` runs the
 sink, start-up and offset benches at the supply, temperature and passive crossings beyond the
 lock's corners, outside CI; its figures are in `doc/crossings.md`.
