@@ -316,8 +316,9 @@ tools/plot_datasheet.py build/signoff/altseg
 
 ### CDS transfer
 
-The line is the model's CDS output over its 64-step charge ramp at ss_cold, and the points are
-the transistor reads of the swing bench at ss_cold, each after a dark and after a saturated row.
+The line is the model's CDS output over its 64-step charge ramp from 0 to the full well at
+ss_cold, and the points are the transistor reads of the swing bench at ss_cold, each after a dark
+and after a saturated row, counted from the dark read.
 The lower panel shows the model minus the transistors at each point. The swing row (`cds_swing`)
 is judged on the transistor points alone. 
 
@@ -336,8 +337,7 @@ ratio of the two settling times is the stretch row `segment_saving`.
 
 The noise bench estimates the read noise from .noise at the signal phase plus kT/C, with the CDS
 weighting, and prints each part on its own. The parts add in power to the read noise (row
-`read_noise`). Note that ngspice has no periodic noise analysis, so this is an estimate. The plot is
-from the CI run at 47928ff.
+`read_noise`). Note that ngspice has no periodic noise analysis, so this is an estimate.
 
 ![read noise by part](datasheet_noise.png)
 
@@ -347,8 +347,6 @@ The sink bench enables the sink after 30 us off and compares its current with a 
 has been held high since power-up. The plot shows the current and its error against the held-on
 current after EN rises, with the 100 ns point of row `sink_wakeup` and its 2% limit. The row takes
 the worse of this single wake and of 36 rows back to back, and the plot shows the single wake.
-The plot here was made from `signoff sim signoff/altseg.toml sink --corner tt`, so it shows tt
-alone, and the CI run gives all four corners.
 
 ![sink wake-up](datasheet_wake.png)
 
