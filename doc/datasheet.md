@@ -318,7 +318,7 @@ tools/plot_datasheet.py build/signoff/altseg
 
 The line is the model's CDS output over its 64-step charge ramp from 0 to the full well at
 ss_cold, and the points are the transistor reads of the swing bench at ss_cold, each after a dark
-and after a saturated row, counted from the dark read.
+and after a saturated row. The swing row judges the points counted from the dark read.
 The lower panel shows the model minus the transistors at each point. The swing row (`cds_swing`)
 is judged on the transistor points alone. 
 
