@@ -270,8 +270,9 @@ results unless the entry names another run.
        of the column bench sees one column's share of a supply network (series resistance and
        decoupling). The power row counts each supply's gross draw. ``segment_off`` gives each idle
        pixel its follower, reset and transfer devices on VPIX, VPIX's wire takes the drawn
-       segment's width, and the shutter has no hard reset, which halves the charge VPIX moves.
-       The power sequence states VLOW's order.
+       segment's width, and the shutter runs inside the read's hard reset, so one VPIX pulse a row
+       serves both and the charge that VPIX moves is halved. The power sequence states VLOW's
+       order.
      - ``column`` ``power_uw`` at tt (row ``power``) and the supplies' figures; ``startup`` with
        VLOW and the row drivers' rails first and last (row ``startup``)
    * - R19
