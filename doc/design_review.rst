@@ -46,7 +46,8 @@ column are schematic, from ``signoff run signoff/altseg.toml`` in the CI run of 
      - EN and SHS fell together at 880 ns, so the sink could stop before the sample, and TX's kick
        on FD at 400 ns could reach OUTR before SHR opened.
      - major
-     - EN falls at 890 ns. The TX driver rises slowly and the SHR and SHS drivers fall fast.
+     - EN falls at 890 ns (900 ns since R30). The TX driver rises slowly and the SHR and SHS
+       drivers fall fast (SHR falls at 370 ns since R30).
        The TX line first dips to about -0.5 V for a nanosecond before it rises, as the latch
        node couples through the slow driver, and the 10% margin does not see that dip. The
        reset reference run delays TX too, so its effect is inside ``reset_settle_mv``.
