@@ -414,3 +414,28 @@ edges late. The edge check now reads each edge a tenth of the way into the bridg
 10%, falling at 90% of the logic supply), where the logic's own timing shows and the parked level
 does not, with the same 0.5 ns tolerance. The parked edges still delay the drivers by up to
 1.3 ns at those corners, and the sample-order margins, measured at the analog lines, include it.
+
+## Lag after a shutter inside the read's reset with the row drivers' rails
+
+The CI run of ab6bf7f on a clean clone (`bash .ci/run`, 33 minutes on 8 cores, 206 CPU-minutes)
+ended SIGNOFF FAIL on two rows. The history bench read a lag of 30.4 mV at tt, 28.4 mV at ss_cold
+and 32.3 mV at ss_hot, and 0.05 mV at ff_hot. A pixel whose 12,000 e- arrived before its shutter,
+or that was read saturated, read about 700 e- high in its next read, while every read's TX left
+the well empty. Each change was checked alone before the merge: the row drivers' rails with the
+shutter after the signal sample (0.04 mV, scratch history at tt), and the shutter inside the
+read's reset with RST and TX from the 3.3 V supply (0.13 mV, scratch at tt), but the two together
+were checked only at ff_hot before CI, where they hold. Three scratch attempts at tt on the
+shutter's edges read 41.7 mV (shutter TX from 30 to 55 ns, after the pixel supply is back), 31.7
+mV (the pixel-supply pulse from 0 to 20 ns) and 23.5 mV (shutter RST to 80 ns and TX to 70 ns),
+so FD's recovery before the shutter's TX falls is not the cause. The cause is not yet found, and
+the row is listed in `signoff/pending`.
+
+## Model's reset settling at ff_hot after VPIX took its drawn wire
+
+In the same CI run the model's reset settling at ff_hot was 56.0 ns against the transistors'
+46.9 ns (19.4% against 15%). Before the one-segment column took VPIX's drawn width and wiring
+capacitance, the model bench read 6.7% at ff_hot with the clamp's release kick in the model (a
+scratch run on the merged repairs), and the transistors' reset settling was 84.9 ns. At ff_hot
+the reset step is only about 10 mV, because the hard reset raises FD and the bus settles close to
+the clamp level, so the settling time rests on small terms. Not yet mended; listed in
+`signoff/pending`.
