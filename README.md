@@ -34,49 +34,56 @@ simulates its extracted netlist.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-23 on a clean clone at commit 47928ff (`bash .ci/run` with an empty HOME, `signoff run --release` on both configurations, each SIGNOFF PASS), whose tables are
-`build/signoff/altseg/spec/values.csv` and `build/signoff/segment/spec/values.csv`. In the column
-benches the segment is extracted (capacitance only) and the other blocks are schematics; the sink
-and start-up benches hold no drawn block and run on schematics. signoff's own table marks the
-column rows "schematic", because the blocks of the column bottom have no layout yet, and its notes
-list those blocks; each run's `cells.spice` holds the extracted segment. The limits are the
-specification's, and the rows under *project rows* are the project's own.
+The figures below are from the CI run of 2026-12-24 on a clean clone at commit ab6bf7f (`bash
+.ci/run` with an empty HOME), whose table is `build/signoff/altseg/spec/values.csv`. That run is
+not a sign-off: `signoff run --release` on `signoff/altseg.toml` ended SIGNOFF FAIL on two rows,
+the lag (`history_lag`, 28 to 32 mV at tt, ss_cold and ss_hot) and the model's settling at ff_hot
+(`model_settling`, 19.4%), and the electrons-left row was not measured, because the transfer bench's
+deck lacked the wire library in that commit (mended since, not yet run in CI). CI stops at the first
+configuration that fails, so `signoff/segment.toml` and the tests did not run in it. The rows not
+met are listed in `signoff/pending` with their causes so far, and the design failures say what was
+tried. In the column benches the segment is extracted (capacitance only) and the other blocks are
+schematics; the sink and start-up benches hold no drawn block. The limits are the specification's,
+and the rows under *project rows* are the project's own.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|
-| bright minus dark read, 12,000 e- (mV) | at least 300 | 406.1 | 373.7 | 379.6 | 461.6 | segment extracted |
-| reset level error at its sample (mV) | at most 1 | 0.09 | 0.09 | 0.03 | 0.01 | segment extracted |
-| signal level error at its sample (mV) | at most 1 | 0.04 | 0.04 | 0.01 | 0.06 | segment extracted |
-| sink current error 100 ns after EN, worse of single and periodic wake (%) | at most 2 | 0.04 | 0.24 | 0.42 | 0.16 | schematic |
-| linear CDS swing, worse of dark and saturated row before (mV) | at least 600 |  | 739.7 |  |  | segment extracted |
-| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 384 | 350 | 372 | 419 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.29 |  |  |  | segment extracted |
-| power per column, level shifters included (uW) | at most 70 | 61.7 |  |  |  | segment extracted |
-| disabled sink current (nA) | at most 10 |  |  |  | 0.44 | schematic |
-| model settling time against the transistors (%) | at most 15 | 6.20 | 5.49 | 5.70 | 9.81 | model, segment extracted |
+| bright minus dark read, 12,000 e- (mV) | at least 300 | 507.6 | 491.8 | 472.7 | 522.5 | segment extracted |
+| reset level error at its sample (mV) | at most 1 | 0.08 | 0.15 | 0.12 | 0.13 | segment extracted |
+| signal level error at its sample (mV) | at most 1 | 0.06 | 0.12 | 0.37 | 0.135 | segment extracted |
+| sink current error 100 ns after EN, worse of single and periodic wake (%) | at most 2 | 0.0401 | 0.2425 | 0.4171 | 0.1598 | schematic |
+| linear CDS swing in charge from the dark read, worse of dark and saturated row before (mV) | at least 600 |  | 660 |  |  | segment extracted |
+| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 379.7 | 344.9 | 375.4 | 423.8 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.5673 |  |  |  | segment extracted |
+| power per column, gross draw of every supply, array lines' share included (uW) | at most 70 | 64.98 |  |  |  | segment extracted |
+| disabled sink current (nA) | at most 10 |  |  |  | 0.4359 | schematic |
+| wrong states at start-up, every supply order (count) | 0 | 0 | 0 | 0 | 0 | schematic |
+| model settling time against the transistors (%) | at most 15 | 8.94 | 10.05 | 10.74 | 19.38 | model |
 | sequencer bench failures | 0 | 0 |  |  |  | RTL |
 | unknown outputs after reset | 0 | 0 |  |  |  | RTL |
 | routing violations after the flow | 0 | 0 |  |  |  | routed sequencer |
-| worst slack, slow and fast with 5% derate (ns) | at least 0 | 0.255 |  |  |  | routed sequencer |
-| input-referred noise (e- rms, stretch) | at most 20 | 11.4 | 11.6 | 12.4 | 12.1 | segment extracted |
-| model INL over a 64-step ramp, 0 to 20,000 e- (%, stretch, not met) | at most 0.5 | 11.3 | 11.1 | 10.9 | 11.6 | model |
+| worst slack, slow and fast with 5% derate (ns) | at least 0 | 0.1196 |  |  |  | routed sequencer |
+| input-referred noise (e- rms, stretch) | at most 20 | 9.763 | 9.197 | 10.66 | 9.891 | segment extracted |
+| model INL over a 64-step ramp, 0 to the 16,100 e- full well (%, stretch) | at most 0.5 | 0.4813 | 0.4129 | 1.743 | 1.051 | model |
 | *project rows* | | | | | | |
-| lag: same charge after other histories (mV) | at most 1 | 0.44 | 0.41 | 0.17 | 0.20 | segment extracted |
-| CDS step on which signal settling is judged (mV) | at least 600 | 630 | 628 | 623 | 628 | segment extracted |
-| TX starts after SHR opens (ns) | at least 0 | 1.84 | 2.07 | 2.64 | 1.63 | segment extracted |
-| EN starts to fall after SHS opens (ns) | at least 0 | 9.58 | 9.57 | 9.53 | 9.57 | segment extracted |
+| electrons left in the photodiode after TX, of the charge (%) | at most 1 | not measured |  |  |  | segment extracted |
+| lag: same charge after other histories (mV) | at most 1 | 30.39 | 28.43 | 32.29 | 0.05011 | segment extracted |
+| CDS step on which signal settling is judged (mV) | at least 600 | 735.7 | 733.1 | 694.8 | 738.3 | segment extracted |
+| TX starts after SHR opens, worse of near and far column (ns) | at least 0 | 18.27 | 17.28 | 12.31 | 19.23 | segment extracted |
+| EN starts to fall after SHS opens, worse of near and far column (ns) | at least 0 | 9.83 | 9 | 4.84 | 10.63 | segment extracted |
 | sequencer edges off the timeline, six transients (count) | 0 | 0 | 0 | 0 | 0 | segment extracted |
-| sequencer edges checked, six transients (count) | at least 194 | 194 | 194 | 194 | 194 | segment extracted |
-| noise operating point against the transient (mV) | at most 10 | 5.0 | 4.4 | 5.1 | 6.0 | segment extracted |
-| wrong states at start-up | 0 | 0 | 0 | 0 | 0 | schematic |
-| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 1.76 | 1.98 |  | 1.56 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 0.45 |  | 0.27 | segment extracted |
-| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 8.76 |  |  |  | segment extracted |
-| conventional over segmented settling time (stretch) | at least 1.5 | 1.76 | 1.74 | 1.71 | 1.72 | segment extracted |
-| model's reset level error at its sample (mV) | at most 1 | 0.0024 | 0.0034 | 0.0301 | 0.0008 | model |
-| model's signal level error at its sample (mV) | at most 1 | 0.000014 | 0.000007 | 0.000323 | 0.000070 | model |
-| model's sink current error 100 ns after EN (%) | at most 2 | 0.06 | 0.28 | 0.45 | 0.15 | model |
-| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | 39.5 | 35.5 |  | 44.7 | segment extracted |
+| sequencer edges checked, six transients (count) | at least 194 | 200 | 200 | 200 | 200 | segment extracted |
+| noise operating point against the transient (mV) | at most 10 | 5.65 | 5.153 | 5.612 | 6.624 | segment extracted |
+| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 32.28 | 32.27 |  | 32.22 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 0.09644 |  | 0.1996 | segment extracted |
+| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 8.989 |  |  |  | segment extracted |
+| conventional over segmented settling time (stretch) | at least 1.5 | 2.278 | 1.602 | 1.781 | 2.408 | segment extracted |
+| dark read after a bright row's conversion through a reset sampler (mV) | at most 1 | 3.3e-06 | 9.8e-07 | 1.008e-05 | 0.002994 | segment extracted |
+| model's reset level error at its sample, tail alone (mV) | at most 1 | 0.005353 | 0.01422 | 0.2118 | 0.000122 | model |
+| model's signal level error at its sample, tail alone (mV) | at most 1 | 2e-05 | 3.1e-05 | 0.002189 | 1.9e-05 | model |
+| model's sink current error 100 ns after EN (%) | at most 2 | 0.0527 | 0.265 | 0.439 | 0.1572 | model |
+| model's wake against the transistors' (percentage points) | at most 0.1 | 0.0121 | 0.0018 | 0.0029 | 0.0187 | model |
+| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | not run |  |  |  | segment extracted |
 
 The mismatch runs draw each device's threshold shift as a delvto per instance, which is how the
 kit's combined models carry the mismatch of nfet_g5v0d10v5 and the native device. Their subcircuits
@@ -84,7 +91,7 @@ there hold no per-instance draw of voff or nfactor, and the one of toxe is comme
 subcircuits. The offset bench prints the draw of the two CDS switches, and the spread of their
 difference over the 30 samples (8.8 mV at tt, 8.2 mV expected) shows that the run moves them.
 
-The dark read sits @DARK@ mV above zero at tt. It comes from TX's pulse, which leaves its channel
+The dark read sits 29.6 mV above zero at tt. It comes from TX's pulse, which leaves its channel
 charge on FD as it turns off: the bench's photodiode holds no charge above its 1.5 V pinning level
 and an emptied one gives no electrons, so at 0 e- FD moves by TX's own feedthrough alone (the
 transfer bench's 0 e- case). It is the same in every row, and the CDS output's range is counted
@@ -109,13 +116,13 @@ under Results, on this project's machine (8 cores), unless the line names anothe
 
 | quantity | budget | limit | measured |
 |---|---|---|---|
-| power at tt, every supply's gross draw | 60 uW | 70 uW | @POWER@ |
-| signal settling to 1 mV at ss_hot | 250 ns | 400 ns | @SETTLE@ |
-| swing in charge at ss_cold | 700 mV | 600 mV | @SWING@ |
-| read noise, worst corner | 500 uV | 700 uV | @NOISE@ |
-| column offset, sigma | 1 mV | 3 mV | @FPN@ |
-| lag, every corner | 0.5 mV | 1 mV | @LAG@ |
-| CI on 8 cores | 30 min, 200 CPU-min | 120 min | @CI@ |
+| power at tt, every supply's gross draw | 60 uW | 70 uW | 65.0 uW (tt) |
+| signal settling to 1 mV at ss_hot | 250 ns | 400 ns | 188 ns (compare bench, segmented column) |
+| swing in charge at ss_cold | 700 mV | 600 mV | 660 mV |
+| read noise, worst corner | 500 uV | 700 uV | 424 uV (ff_hot) |
+| column offset, sigma | 1 mV | 3 mV | 0.57 mV at tt, 0.10 and 0.20 mV at ss_cold and ff_hot |
+| lag, every corner | 0.5 mV | 1 mV | 30.4, 28.4, 32.3 and 0.05 mV at tt, ss_cold, ss_hot and ff_hot, not met |
+| CI on 8 cores | 30 min, 200 CPU-min | 120 min | 33 min and 206 CPU-min for `signoff/altseg.toml` alone, which failed, so the segment and the tests did not run |
 
 ## Row timeline
 
@@ -264,13 +271,13 @@ it should contain against the timeline (`edge_errors`, `edges_checked`).
 the fast view at 1.95 V and -40 C, both beyond the logic supply's 1.71 to 1.89 V and the
 temperature range, because the kit has no views at their ends, and with a 5% derate.
 
-| figure (CI run at 47928ff) | value |
+| figure (CI run at ab6bf7f) | value |
 |---|---|
 | routing violations | 0 |
-| worst setup slack (ns) | 4.39 |
-| worst hold or removal slack (ns) | 0.25 |
-| area, tap cells included (um2) | 3752 |
-| cells, fill excluded | 431 |
+| worst setup slack (ns) | 2.53 |
+| worst hold or removal slack (ns) | 0.12 |
+| area, tap cells included (um2) | 2913 |
+| cells, fill excluded | 385 |
 
 ## Model
 
@@ -309,11 +316,11 @@ The INL ramp runs from 0 to the full well (16,100 e-, the swing's 10% gain point
 a full well set at 10% gain loss, INL meets 0.5% at tt and ss_cold but not at the hot corners, so
 the stretch row `model_inl` stays listed in `signoff/pending`.
 
-| figure (CI run at 47928ff) | tt | ss_cold | ss_hot | ff_hot |
+| figure (CI run at ab6bf7f) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| settle_error_pct, worse of reset and signal (%) | 6.20 | 5.49 | 5.70 | 9.81 |
-| model's read noise (uV rms) | 355.9 | 313.0 | 343.4 | 401.6 |
-| model's INL, 0 to 20,000 e- (%) | 11.3 | 11.1 | 10.9 | 11.6 |
+| settle_error_pct, worse of reset and signal (%) | 8.94 | 10.05 | 10.74 | 19.38 (not met) |
+| model's read noise (uV rms) | 357.9 | 317.3 | 341.3 | 404.9 |
+| model's INL, 0 to the 16,100 e- full well (%) | 0.48 | 0.41 | 1.74 | 1.05 |
 
 ## Running it
 
@@ -339,8 +346,8 @@ make logic       # builds the sequencer and decoder for the column bench's d_cos
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages with `make venv`, builds the
 tables and the layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
-`make test`. In the run named under Results it took @CI_MIN@ minutes on 8 cores and @CI_CPU@
-CPU-minutes, above the project's aim of 30 minutes. Most of it goes to the column bench (six 27 us
+`make test`. In the run named under Results it took 33 minutes on 8 cores and 206
+CPU-minutes before it stopped at the failing configuration, above the project's aim of 30 minutes. Most of it goes to the column bench (six 27 us
 transients a corner, now with full row lines and column-phase lines), the 90 offset samples and
 the history bench at reltol 1e-5.
 
