@@ -427,8 +427,14 @@ read's reset with RST and TX from the 3.3 V supply (0.13 mV, scratch at tt), but
 were checked only at ff_hot before CI, where they hold. Three scratch attempts at tt on the
 shutter's edges read 41.7 mV (shutter TX from 30 to 55 ns, after the pixel supply is back), 31.7
 mV (the pixel-supply pulse from 0 to 20 ns) and 23.5 mV (shutter RST to 80 ns and TX to 70 ns),
-so FD's recovery before the shutter's TX falls is not the cause. The cause is not yet found, and
-the row is listed in `signoff/pending`.
+so FD's recovery before the shutter's TX falls is not the cause, and a shutter TX of 80 ns (RST to
+100 ns) still read 20.0 mV. With TX's high level at 3.3 V instead of 3.0 V, and nothing else
+changed, lag read 0.08 mV (scratch history at tt). A TX at 3.0 V conducts too weakly to empty the
+photodiode within the shutter while FD is pulled to VLOW, and the read's 80 ns at a high FD still
+empties it, which is why every read's TX leaves the well empty. A TX level of 3.3 V cost the swing
+in charge at ss_cold (592 mV with RST from 4.5 V in a scratch swing run before the merge), so the
+TX level, the shutter's place in the row, or both must move together; this is left for the next
+change, and the row is listed in `signoff/pending`.
 
 ## Model's reset settling at ff_hot after VPIX took its drawn wire
 
