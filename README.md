@@ -39,7 +39,8 @@ The figures below are from the CI run of 2026-12-24 on a clean clone at commit a
 not a sign-off: `signoff run --release` on `signoff/altseg.toml` ended SIGNOFF FAIL on two rows,
 the lag (`history_lag`, 28 to 32 mV at tt, ss_cold and ss_hot) and the model's settling at ff_hot
 (`model_settling`, 19.4%), and the electrons-left row was not measured, because the transfer bench's
-deck lacked the wire library in that commit (mended since, not yet run in CI). CI stops at the first
+deck lacked the wire library in that commit (mended since: `signoff sim` of the transfer bench at
+tt then read 2.8e-5 % left, not yet run in CI). CI stops at the first
 configuration that fails, so `signoff/segment.toml` and the tests did not run in it. The rows not
 met are listed in `signoff/pending` with their causes so far, and the design failures say what was
 tried. In the column benches the segment is extracted (capacitance only) and the other blocks are
@@ -99,7 +100,7 @@ from the dark read. The column bench also prints FD's reset level in each of its
 bus level after the reset at the far and the near end, the electrons left in each read's
 photodiode after TX, and the step on which signal settling is judged. The waveform of rows 30 to
 32 at tt is in `doc/column_rows.png`, made by `tools/plot_column.py` from the column deck of the
-CI run named above, driven by the sequencer.
+CI run named above (ab6bf7f), driven by the sequencer.
 
 ![column rows 30 to 32 at tt](doc/column_rows.png)
 
