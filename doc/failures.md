@@ -433,8 +433,9 @@ changed, lag read 0.08 mV (scratch history at tt). A TX at 3.0 V conducts too we
 photodiode within the shutter while FD is pulled to VLOW, and the read's 80 ns at a high FD still
 empties it, which is why every read's TX leaves the well empty. A TX level of 3.3 V cost the swing
 in charge at ss_cold (592 mV with RST from 4.5 V in a scratch swing run before the merge), so the
-TX level, the shutter's place in the row, or both must move together; this is left for the next
-change, and the row is listed in `signoff/pending`.
+TX level, the shutter's place in the row, or both must move together. TX at 3.15 V read 0.26 mV of
+lag at tt but 16.4 mV at ss_cold, and 505 mV of swing at ss_cold (scratch runs). This is left for
+the next change, and the row is listed in `signoff/pending`.
 
 ## Model's reset settling at ff_hot after VPIX took its drawn wire
 
