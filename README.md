@@ -328,9 +328,11 @@ the stretch row `model_inl` stays listed in `signoff/pending`.
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator, the stock OpenROAD
 flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest and gdstk, and
 `signoff`, the sign-off command installed on this machine. Only a run of `signoff` whose last
-line is SIGNOFF PASS is signed off. `signoff/pending` holds only the project's own rows: the
-stretch row `model_inl`, met at tt and ss_cold and not at the hot corners, which gates nothing,
-and the level shifters' part of the model's read noise, which the model leaves out. The plot
+line is SIGNOFF PASS is signed off. `signoff/pending` holds the two rows that the repaired column
+does not meet yet (`history_lag` and `model_settling` at ff_hot, see Results), the stretch row
+`model_inl`, met at tt and ss_cold and not at the hot corners, which gates nothing, and the level
+shifters' part of the model's read noise, which the model leaves out. Until the first two are met,
+`bash .ci/run` fails at `signoff run --release`. The plot
 scripts (`tools/plot_column.py`, `tools/plot_datasheet.py`) also need matplotlib, which CI does
 not install.
 
