@@ -434,7 +434,12 @@ photodiode within the shutter while FD is pulled to VLOW, and the read's 80 ns a
 empties it, which is why every read's TX leaves the well empty. A TX level of 3.3 V cost the swing
 in charge at ss_cold (592 mV with RST from 4.5 V in a scratch swing run before the merge), so the
 TX level, the shutter's place in the row, or both must move together. TX at 3.15 V read 0.26 mV of
-lag at tt but 16.4 mV at ss_cold, and 505 mV of swing at ss_cold (scratch runs). This is left for
+lag at tt but 16.4 mV at ss_cold, and 505 mV of swing at ss_cold (scratch runs). With TX at 3.0 V
+and the shutter back at the end of the row (RST 890 to 990 ns, TX 900 to 980 ns) without a pixel-
+supply pulse of its own, FD being held at VPIX by the hard reset, lag read 20.4 mV at ss_cold, and
+the run at tt stopped with 'timestep too small' at VLOW's source (scratch runs), so the shutter's
+place is not the cause either: with TX at 3.0 V a shutter whose FD is held by RST leaves charge that
+a read with FD floating does not. This is left for
 the next change, and the row is listed in `signoff/pending`.
 
 ## Model's reset settling at ff_hot after VPIX took its drawn wire
