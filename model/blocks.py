@@ -420,9 +420,8 @@ def clamp_kick_deck(header, netlist, vdd):
 
 # charges onto the mirror gate, each device group apart
 
-def subckt_devices(text, subckt, prefixes):
-    """Instance lines of SUBCKT in a netlist whose names start with one of prefixes, by prefix."""
-    found = {prefix: [] for prefix in prefixes}
+def subckt_lines(text, subckt):
+    """(line, fields) of each non-empty line inside SUBCKT of a netlist."""
     inside = False
     for line in text.splitlines():
         fields = line.split()
@@ -431,16 +430,21 @@ def subckt_devices(text, subckt, prefixes):
         keyword = fields[0].lower()
         if keyword == ".subckt":
             inside = len(fields) > 1 and fields[1].lower() == subckt.lower()
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if inside and keyword.startswith("+"):
+        elif inside:
+            yield line, fields
+
+
+def subckt_devices(text, subckt, prefixes):
+    """Instance lines of SUBCKT in a netlist whose names start with one of prefixes, by prefix."""
+    found = {prefix: [] for prefix in prefixes}
+    for line, fields in subckt_lines(text, subckt):
+        if fields[0].startswith("+"):
             raise BlockError(f"{subckt}: continued lines are not read here: {line.strip()}")
-        if inside:
-            for prefix in prefixes:
-                if fields[0].lower().startswith(prefix.lower()):
-                    found[prefix].append(fields)
+        for prefix in prefixes:
+            if fields[0].lower().startswith(prefix.lower()):
+                found[prefix].append(fields)
     empty = [prefix for prefix, lines in found.items() if not lines]
     if empty:
         raise BlockError(f"{subckt} has no device {', '.join(empty)}")
@@ -645,21 +649,10 @@ def number(text):
 def wiring_capacitance(text, subckt, nets):
     """Sum of the capacitors in SUBCKT of a netlist that touch any of nets."""
     nets = {net.lower() for net in nets}
-    inside = False
     total = 0.0
     count = 0
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == subckt.lower()
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or keyword[0] != "c":
+    for line, fields in subckt_lines(text, subckt):
+        if fields[0][0].lower() != "c":
             continue
         if len(fields) != 4:
             raise BlockError(f"unparsed capacitor in {subckt}: {line.strip()}")

@@ -108,10 +108,11 @@ violation type: Metal Spacing
 \tbbox = ( 11.0, 5.2 ) - ( 11.1, 5.4 ) on Layer met2
 """
 
-REPORT_LOG = """read_liberty -corner slow /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-read_liberty -corner fast /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
-read_db /work/orfs/results/sky130hd/row_sequencer/base/6_1_fill.odb
-read_sdc /work/orfs/results/sky130hd/row_sequencer/base/6_1_fill.sdc
+# the report step's log, paths shortened to the flow's own folders
+REPORT_LOG = """read_liberty -corner slow lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner fast lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+read_db results/sky130hd/row_sequencer/base/6_1_fill.odb
+read_sdc results/sky130hd/row_sequencer/base/6_1_fill.sdc
 """
 
 SDC = """create_clock -name clk -period 10.0000 [get_ports {clk}]

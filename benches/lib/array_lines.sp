@@ -84,6 +84,7 @@ Cg16 FAR 0 {(32 - (far > 0))*cgate}
 
 * line driver after the row driver's level shifter, two 3.3 V inverters
 * wn 8 wp 16 for a row line (about 300 ohm into 2.2 to 4.4 pF), 16 and 32 for a column phase (8.7 pF)
+* first stage a quarter of the second, a fan-out of four from the level shifter's output
 .subckt line_driver IN OUT VDD VSS params: wn=8 wp=16
 Xn1 mid IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn/4} l=0.5 ad={wn/4*0.29} as={wn/4*0.29} pd={2*(wn/4+0.29)} ps={2*(wn/4+0.29)}
 Xp1 mid IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp/4} l=0.5 ad={wp/4*0.29} as={wp/4*0.29} pd={2*(wp/4+0.29)} ps={2*(wp/4+0.29)}
@@ -94,6 +95,8 @@ Xp2 OUT mid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={w
 * complement of a column phase, made in each column from the line
 * The CDS dummies and the sink's ENB devices take it, so each dummy turns on only after its switch
 * has opened at that column, whatever the line's delay there.
+* W 0.42 and 1: smallest NMOS and a PMOS of about its strength, since it drives only one dummy
+* switch's gate or ENB, a few fF; its input adds 1 fF or so to the line's gate load per column.
 .subckt phase_complement IN OUTB VDD VSS
 Xn OUTB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp OUTB IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -41,7 +41,9 @@ the lag (`history_lag`, 28 to 32 mV at tt, ss_cold and ss_hot) and the model's s
 (`model_settling`, 19.4%), and the electrons-left row was not measured, because the transfer bench's
 deck lacked the wire library in that commit (mended since: `signoff sim` of the transfer bench at
 tt then read 2.8e-5 % left, not yet run in CI). CI stops at the first
-configuration that fails, so `signoff/segment.toml` and the tests did not run in it. The rows not
+configuration that fails, so `signoff/segment.toml` and the tests did not run in it. The three
+planted faults of `signoff/altseg.toml` were each caught in that run (its faults check, 3 of 3);
+the segment's LVS fault did not run. The rows not
 met are listed in `signoff/pending` with their causes so far, and the design failures say what was
 tried. In the column benches the segment is extracted (capacitance only) and the other blocks are
 schematics; the sink and start-up benches hold no drawn block. The limits are the specification's,
