@@ -96,7 +96,7 @@ Xp2 OUT mid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={w
 * The CDS dummies and the sink's ENB devices take it, so each dummy turns on only after its switch
 * has opened at that column, whatever the line's delay there.
 * W 0.42 and 1: smallest NMOS and a PMOS of about its strength, since it drives only one dummy
-* switch's gate or ENB, a few fF; its input adds 1 fF or so to the line's gate load per column.
+* switch's gate or ENB, a few fF; its input is counted in the line's gate load per column (cgate).
 .subckt phase_complement IN OUTB VDD VSS
 Xn OUTB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp OUTB IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -451,3 +451,20 @@ scratch run on the merged repairs), and the transistors' reset settling was 84.9
 the reset step is only about 10 mV, because the hard reset raises FD and the bus settles close to
 the clamp level, so the settling time rests on small terms. Not yet mended; listed in
 `signoff/pending`.
+
+## Model's reset settling started from the clamped level
+
+With RST from 4.5 V the bus settles, after the clamp opens, only about 10 mV from the clamp level
+at ff_hot, and the model's reset settling read 64.5 ns against the transistors' 84.9 ns (23.95%,
+scratch model run at ff_hot on the merged repairs). The clamp's release leaves charge on the bus
+that the model left out. The model now starts the reset step from the clamped level plus that
+charge over the bus and hold capacitance, the charge measured on the clamp alone with the bus held
+at the clamp's own level (-16.6 fC at tt, -20.3 fC at ff_hot), which gave 6.7% at ff_hot and 7.3%
+at tt (scratch runs). A first version held the bus at the block's clamped level, a few mV from the
+clamp's rail, and counted the clamp's DC current as kick (+41.8 fC at tt).
+
+## Transfer bench without the wire library in CI
+
+The transfer bench, written before the wires followed the corner, did not include the wire
+library that the one-segment column's row wires need, so it gave no value at any corner in the CI
+run of ab6bf7f. It includes it now; a `signoff sim` at tt read 2.8e-5% left.
