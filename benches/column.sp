@@ -76,12 +76,12 @@ Aadc [clk rst_n
 Alogic [d_clk d_rst_n d_start9 d_start8 d_start7 d_start6 d_start5 d_start4 d_start3 d_start2 d_start1 d_start0
 + d_exp9 d_exp8 d_exp7 d_exp6 d_exp5 d_exp4 d_exp3 d_exp2 d_exp1 d_exp0]
 + [d_rst30 d_rst31 d_rst32 d_tx30 d_tx31 d_tx32 d_sel30 d_sel31 d_sel32 d_seg0 d_seg1
-+ d_shr d_shs d_en d_rd d_clamp] null column_logic
++ d_shr d_shs d_en d_rd d_txb d_clamp] null column_logic
 .model column_logic d_cosim simulation="$ROOT/build/logic/column_logic.so" delay=1p
 Adac [d_rst30 d_rst31 d_rst32 d_tx30 d_tx31 d_tx32 d_sel30 d_sel31 d_sel32 d_seg0 d_seg1
-+ d_shr d_shs d_en d_rd d_clamp]
++ d_shr d_shs d_en d_rd d_txb d_clamp]
 + [seq_rst30 in_rst31 in_rst32 seq_tx30 in_tx31 in_tx32 seq_sel30 in_sel31 in_sel32 seq_seg0 in_seg1
-+ seq_shr seq_shs seq_en seq_rd seq_clamp] logic_out
++ seq_shr seq_shs seq_en seq_rd seq_txb seq_clamp] logic_out
 * 1 ns edges into the 1.8 V drivers, as the row drivers' inputs see them
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
 
@@ -95,6 +95,7 @@ Vwarm_shr in_shr seq_shr pulse(0 {vdd_logic} 18.4u 1n 1n 369n 1u 6)
 Vwarm_shs in_shs seq_shs pulse(0 {vdd_logic} 18.89u 1n 1n 389n 1u 6)
 Vwarm_en in_en seq_en pulse(0 {vdd_logic} 18.4u 1n 1n 899n 1u 6)
 Vwarm_rd in_rd seq_rd pulse(0 {vdd_logic} 18.41u 1n 1n 19n 1u 6)
+Vwarm_txb in_txb seq_txb pulse(0 {vdd_logic} 18.41u 1n 1n 9n 1u 6)
 Vwarm_clamp in_clamp seq_clamp pulse(0 {vdd_logic} 18.4u 1n 1n 69n 1u 6)
 
 * unread rows: one reset after power-up, then FD floats as in the array
@@ -119,15 +120,15 @@ Xd_en in_en l_en vlinel 0 driver18
 Xd_rd in_rd l_rd vddl 0 driver18
 Xd_clamp in_clamp l_clamp vddl 0 driver18
 
-* level shifters and line drivers of the array lines
+* level shifters and line drivers of the array lines; TX's row driver (driver library) takes the
+* sequencer's TX boost phase and drives the line at 4.5 V while it is high (only in a shutter) and
+* at 3.0 V otherwise
+Xd_txb in_txb l_txb vlinel 0 driver18
 * TX's level shifter is no longer starved: the full line's RC sets its edge, and SHR falls three
 * clocks before TX rises (row timeline), so the order no longer rests on a slow TX edge.
 Xl_rst30 l_rst30 d_rst30 nc_rst30 vlinel vrsth 0 level_shifter
 Xl_rst31 l_rst31 d_rst31 nc_rst31 vlinel vrsth 0 level_shifter
 Xl_rst32 l_rst32 d_rst32 nc_rst32 vlinel vrsth 0 level_shifter
-Xl_tx30 l_tx30 d_tx30 nc_tx30 vlinel vtxh 0 level_shifter
-Xl_tx31 l_tx31 d_tx31 nc_tx31 vlinel vtxh 0 level_shifter
-Xl_tx32 l_tx32 d_tx32 nc_tx32 vlinel vtxh 0 level_shifter
 Xl_sel30 l_sel30 d_sel30 nc_sel30 vlinel vline 0 level_shifter
 Xl_sel31 l_sel31 d_sel31 nc_sel31 vlinel vline 0 level_shifter
 Xl_sel32 l_sel32 d_sel32 nc_sel32 vlinel vline 0 level_shifter
@@ -139,9 +140,9 @@ Xl_en l_en d_en nc_en vlinel vline 0 level_shifter
 Xb_rst30 d_rst30 rst30_near vrsth 0 line_driver wn=8 wp=16
 Xb_rst31 d_rst31 rst31_near vrsth 0 line_driver wn=8 wp=16
 Xb_rst32 d_rst32 rst32_near vrsth 0 line_driver wn=8 wp=16
-Xb_tx30 d_tx30 tx30_near vtxh 0 line_driver wn=8 wp=16
-Xb_tx31 d_tx31 tx31_near vtxh 0 line_driver wn=8 wp=16
-Xb_tx32 d_tx32 tx32_near vtxh 0 line_driver wn=8 wp=16
+Xt_tx30 l_tx30 l_txb tx30_near vlinel vtxh vrsth 0 tx_driver wn=8 wp=16 lp=0.5
+Xt_tx31 l_tx31 l_txb tx31_near vlinel vtxh vrsth 0 tx_driver wn=8 wp=16 lp=0.5
+Xt_tx32 l_tx32 l_txb tx32_near vlinel vtxh vrsth 0 tx_driver wn=8 wp=16 lp=0.5
 Xb_sel30 d_sel30 sel30_near vline 0 line_driver wn=8 wp=16
 Xb_sel31 d_sel31 sel31_near vline 0 line_driver wn=8 wp=16
 Xb_sel32 d_sel32 sel32_near vline 0 line_driver wn=8 wp=16

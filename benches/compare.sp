@@ -18,7 +18,7 @@ Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
 * row phases, one set for all four columns
-Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs={pairs}
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp row_phases t0={t0} pairs={pairs}
 
 * photodiodes: pixel 31 of each bright column collects 12,000 e- in its read row, before TX
 Xpd30_seg pd30_seg 0 ppd ne=0
@@ -31,13 +31,13 @@ Xpd_conv pd_conv 0 ppd ne=12000 tstart={t0+250n} tlen=100n
 Xpd_conv_dark pd_conv_dark 0 ppd ne=0
 
 * segmented and conventional columns, each with its dark twin
-Xseg in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
+Xseg in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp
 + pd30_seg pd_seg outr_seg outs_seg near_seg vsup vddl one_segment
-Xseg_dark in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
+Xseg_dark in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp
 + pd30_seg_dark pd_seg_dark outr_seg_dark outs_seg_dark near_seg_dark vsup vddl one_segment
-Xconv in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
+Xconv in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp
 + pd30_conv pd_conv outr_conv outs_conv near_conv vsup vddl conventional
-Xconv_dark in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
+Xconv_dark in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp
 + pd30_conv_dark pd_conv_dark outr_conv_dark outs_conv_dark near_conv_dark vsup vddl conventional
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15

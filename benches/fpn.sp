@@ -21,10 +21,10 @@ altseg column offset: one dark row on segment 0, for the fixed-seed mismatch run
 Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
-Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs={pairs}
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp row_phases t0={t0} pairs={pairs}
 Xpd30 pd30 0 ppd ne=0
 Xpd pd 0 ppd ne=0
-Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
+Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(xcol.shr) v(xcol.tx) v(xcol.xseg0.xpix31_fd) v(xpd.xwell.charge)

@@ -16,7 +16,7 @@ Vsup vsup 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
 * rows in pairs: pixel 30 read in row A, pixel 31 in row B, each shuttered at the start of the row before
-Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs=13
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp row_phases t0={t0} pairs=13
 
 * photodiodes
 * A read's charge is collected from 150 to 250 ns into its row. Pairs 1 to 3 read 0 e- and pairs 5 to 7
@@ -40,7 +40,7 @@ Iq31 light31 0 pwl(0 0
 + 41.55u 0 41.551u {ns*1.602e-19/99n} 41.649u {ns*1.602e-19/99n} 41.65u 0
 + )
 
-Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd31 outr outs near vsup vddl one_segment
+Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp pd30 pd31 outr outs near vsup vddl one_segment
 
 * The soft reset ends in subthreshold, where the time step's error stays in FD. With reltol 1e-4
 * the 12,000 e- reads after a dark and after a bright row differed by 1.2 mV, with 1e-5 by 0.4 mV,

@@ -18,7 +18,7 @@ Vsup vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 Vddl vddl 0 dc {vdd_logic} pwl(0 0 100n {vdd_logic})
 
 * row phases: pixel 30 read in row A, pixel 31 read in row B from t0
-Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx p_sel p_seg in_shr p_shs p_en in_rd in_clamp row_phases t0={t0} pairs=2
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx p_sel p_seg in_shr p_shs p_en in_rd in_txb in_clamp row_phases t0={t0} pairs=2
 
 * signal-phase levels
 * The phase sources hold their first value, 0 V, in .op. These add the signal phase's high
@@ -30,7 +30,7 @@ Vop_en in_en p_en dc {signal*vdd_logic}
 
 Xpd30 pd30 0 ppd ne=0
 Xpd pd 0 ppd ne={ne} tstart={t0+250n} tlen=100n
-Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd outr outs near vsup vddl one_segment
+Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp pd30 pd outr outs near vsup vddl one_segment
 
 * FD held at its signal-phase level for the operating point
 * The operating point converges at every corner only with ngspice's own gmin of 1e-12 on

@@ -37,10 +37,12 @@ Xd_seg in_idle l_seg vddl 0 driver18
 Xd_shr in_idle l_shr vddl 0 driver18
 Xd_shs in_idle l_shs vddl 0 driver18
 Xd_rd in_idle l_rd vddl 0 driver18
+Xd_txb in_idle l_txb vddl 0 driver18
 Xd_clamp in_idle l_clamp vddl 0 driver18
 Xd_en in_en l_en vddl 0 driver18
 Xl_rst l_rst o_rst b_rst vddl vrsth 0 level_shifter
-Xl_tx l_tx o_tx b_tx vddl vtxh 0 level_shifter wpo=0.42 lpo=10
+* TX's row driver, whose three level shifters into the 4.5 V domain are checked below
+Xt_tx l_tx l_txb o_tx vddl vtxh vrsth 0 tx_driver
 Xl_sel l_sel o_sel b_sel vddl vsup 0 level_shifter
 Xl_seg l_seg o_seg b_seg vddl vsup 0 level_shifter
 Xl_shr l_shr o_shr b_shr vddl vsup 0 level_shifter
@@ -72,7 +74,7 @@ Xsink out ibias o_en b_en vsup 0 sink
 
 .save i(vsense) i(vlow) v(vsup) v(vddl) v(vlow) v(vrsth) v(vtxh) v(l_en) v(vpix)
 + v(o_rst) v(o_tx) v(o_sel) v(o_seg) v(o_shr) v(o_shs) v(o_rd) v(o_clamp) v(o_en)
-+ v(b_rst) v(b_tx) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_rd) v(b_clamp) v(b_en)
++ v(b_rst) v(xt_tx.gb) v(xt_tx.gp) v(xt_tx.gn) v(b_sel) v(b_seg) v(b_shr) v(b_shs) v(b_rd) v(b_clamp) v(b_en)
 .options method=gear gmin=1e-15
 
 .control
@@ -204,15 +206,18 @@ foreach ramp 100n 100u
         let run_ok = run_ok and level gt -1
         let run_wrong = run_wrong + (level lt (0.9*vdd_now))
       end
-      * TX's OUTB against TX's own rail, which sits under VDD at the fast corner
+      * TX low, and its driver's three gate levels in the 4.5 V domain: both pull-ups' gates high
+      * (off) and the pull-down's high (on)
       let level = -1
       meas tran level find v(o_tx) at=$&t_check
       let run_ok = run_ok and level gt -1
       let run_wrong = run_wrong + (level gt (0.1*vdd_now))
-      let level = -1
-      meas tran level find v(b_tx) at=$&t_check
-      let run_ok = run_ok and level gt -1
-      let run_wrong = run_wrong + (level lt (0.9*vtx_now))
+      foreach gate gb gp gn
+        let level = -1
+        meas tran level find v(xt_tx.$gate) at=$&t_check
+        let run_ok = run_ok and level gt -1
+        let run_wrong = run_wrong + (level lt (0.9*vrst_now))
+      end
       let level = -1
       meas tran level find v(o_en) at=$&t_check
       let run_ok = run_ok and level gt -1

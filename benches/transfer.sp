@@ -18,7 +18,7 @@ Vddl vddl 0 pwl(0 0 100n {vdd_logic})
 
 * rows in pairs from 18.4 us: pixel 30 read dark in rows A, pixel 31 read in rows B at 19.4 (warm),
 * 21.4 (0 e-), 23.4 (12,000 e-) and 25.4 us (full well), each after its shutter
-Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp row_phases t0={t0} pairs=4
+Xphases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp row_phases t0={t0} pairs=4
 
 * photodiodes, pixel 31 collecting from 150 to 250 ns into its read row
 Xpd30 pd30 0 ppd ne=0
@@ -28,7 +28,7 @@ Iq31 light31 0 pwl(0 0
 + 25.55u 0 25.551u {nfull*1.602e-19/99n} 25.649u {nfull*1.602e-19/99n} 25.65u 0
 + )
 
-Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp pd30 pd31 outr outs near vsup vddl one_segment
+Xcol in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp pd30 pd31 outr outs near vsup vddl one_segment
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15
 .save v(outr) v(outs) v(xcol.xseg0.xpix31_fd) v(pd31) v(xpd31.charge) v(xcol.tx) v(vsup) i(v.xpd31.vsense)

@@ -256,9 +256,14 @@ results unless the entry names another run.
        emptied photodiode supplies none and TX's coupling stays off the well. With complete
        transfer the swing in charge fell to 238 mV at ss_cold, because FD's soft reset left it
        only about 0.3 V above TX's channel potential. RST now runs from a 4.5 V row-driver rail, so
-       FD resets hard to the pixel supply, and TX's high level is 3.0 V. ``swing`` judges the
-       output against electrons from the dark read, and the model's INL ramp runs to the full well.
+       FD resets hard to the pixel supply, and TX's high level is 3.0 V in a read. At 3.0 V a
+       shutter left TX's photodiode side where its history put it (about 700 e- of lag), so TX's
+       row driver takes TX to the 4.5 V RST rail for the shutter's first 10 ns, while a new
+       sequencer phase (TX boost) is high, and steps it to 3.0 V a clock before VPIX rises.
+       ``swing`` judges the output against electrons from the dark read, and the model's INL ramp
+       runs to the full well.
      - ``transfer`` ``pd_left_pct`` at every corner (row ``pd_left``) and its 0 e- case;
+       ``history`` ``lag_mv`` at every corner (row ``history_lag``);
        ``swing`` ``out_mv``, ``full_well_e`` and ``gain_uv_per_e`` at ss_cold (row
        ``cds_swing``); ``model`` ``inl_pct`` at every corner (stretch row ``model_inl``);
        every bench that reads prints the electrons left after TX

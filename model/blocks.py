@@ -496,9 +496,10 @@ def gate_charge_deck(header, netlist_text, netlist, groups, moves, gate_level, s
 def fd_curve_deck(header, netlist, charges, first_row=3e-6):
     """Pixel 31 of the extracted segment on the bus wire and the sink reads each charge in a row of its own.
 
-    Every row follows the row timeline: reset, charge collected from 150 to 250 ns, TX, and the
-    shutter at the end of the row, which empties the photodiode for the next. Row 0 reads 0 e-
-    after power-up and is not judged. FD is sampled before TX rises and before SHS would open.
+    Every row follows the row timeline: the hard reset with the shutter inside it (RST 0 to 60 ns,
+    TX 10 to 50 ns, at 4.5 V to 20 ns, VPIX low 10 to 30 ns), which empties the photodiode,
+    charge collected from 150 to 250 ns, and the read's TX. Row 0 reads 0 e- after power-up and is
+    not judged. FD is sampled before TX rises and before SHS would open.
     """
     rows = len(charges) + 1
     starts = [first_row + index * 1e-6 for index in range(rows)]
@@ -511,11 +512,12 @@ def fd_curve_deck(header, netlist, charges, first_row=3e-6):
         return points
 
     phases = {
-        "rst": train((0, 60e-9), (890e-9, 990e-9)),
-        "tx": train((400e-9, 480e-9), (900e-9, 980e-9)),
-        "rd": train((10e-9, 30e-9), (890e-9, 930e-9)),
+        "rst": train((0, 60e-9)),
+        "tx": train((10e-9, 50e-9), (400e-9, 480e-9)),
+        "rd": train((10e-9, 30e-9)),
+        "txb": train((10e-9, 20e-9)),
         "clamp": train((0, 70e-9)),
-        "en": train((0, 890e-9)),
+        "en": train((0, 900e-9)),
         "sel": pulse(starts[0], starts[-1] + 1e-6),
     }
     light = ["0 0"]
@@ -536,7 +538,7 @@ def fd_curve_deck(header, netlist, charges, first_row=3e-6):
     lines += ["Vrst_rail vrsth 0 pwl(0 0 100n {vrst_high})",
               "Vtx_rail vtxh 0 pwl(0 0 100n {vtx_high})",
               "Xl_rst l_rst rst nc_rst vddl vrsth 0 level_shifter",
-              "Xl_tx l_tx tx nc_tx vddl vtxh 0 level_shifter wpo=0.42 lpo=10",
+              "Xt_tx l_tx l_txb tx vddl vtxh vrsth 0 tx_driver",
               "Xl_rd l_rd rd nc_rd vddl vsup 0 level_shifter",
               "Xl_clamp l_clamp clamp nc_clamp vddl vsup 0 level_shifter",
               "Xl_en l_en en enb vddl vsup 0 level_shifter",
@@ -588,6 +590,7 @@ def read_deck(header, netlist, charge, last_pair=22.4e-6, pairs=2):
         "clamp": pulse(row, row + CLAMP_FALLS),
         "rst30": pulse(row, row + 60e-9),
         "rd": pulse(row + 10e-9, row + 30e-9),
+        "txb": pulse(row + 10e-9, row + 20e-9),
         "sel30": pulse(row, row + ROW_END),
         "seg": pulse(row, row + ROW_END),
         "en": pulse(row, row + ROW_END),
@@ -595,7 +598,7 @@ def read_deck(header, netlist, charge, last_pair=22.4e-6, pairs=2):
         "tx30": pulse(row + TX_RISES, row + TX_FALLS),
         "shs": pulse(row + SHS_CLOSES, row + ROW_END),
     }
-    names = ["rst30", "tx30", "sel30", "rst", "tx", "sel", "seg", "shr", "shs", "en", "rd", "clamp"]
+    names = ["rst30", "tx30", "sel30", "rst", "tx", "sel", "seg", "shr", "shs", "en", "rd", "txb", "clamp"]
     # The judged row's charge arrives during the hard reset, which absorbs what the photodiode
     # couples into FD; collected later, it moved FD and the bus by several mV while the reset
     # level settled.
@@ -618,7 +621,10 @@ def read_deck(header, netlist, charge, last_pair=22.4e-6, pairs=2):
               "Xpd30 pd30 light30 0 ppd_light",
               "Xpd31 pd31 0 ppd ne=0",
               "Xcol " + " ".join(f"in_{name}" for name in names) + " pd30 pd31 outr outs near vsup vddl one_segment",
-              ".options reltol=1e-4 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",
+              # reltol 1e-5: at ff_hot the reset step after the clamp's release is about 7 mV, and with
+              # 1e-4 the bus's final reset level sat 2.4 mV high, which moved the settling time from
+              # about 56 to 47 ns (Design failures)
+              ".options reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear gmin=1e-15",
               ".save v(outr) v(outs) v(near) v(xcol.xseg0.xpix30_fd) v(xcol.xseg0.xpix31_fd)"
               " v(xcol.clamp) v(xcol.tx30) v(xcol.shs) v(xcol.shr)",
               *control(),

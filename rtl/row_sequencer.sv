@@ -23,6 +23,7 @@ module row_sequencer (
     output logic       shs,
     output logic       en,
     output logic       rd,
+    output logic       tx_boost,
     output logic       clamp
 );
 
@@ -68,6 +69,7 @@ module row_sequencer (
             en          <= 1'b0;
             shutter_rst <= 1'b0;
             shutter_tx  <= 1'b0;
+            tx_boost    <= 1'b0;
         end else begin
             sel         <= 1'b1;
             clamp       <= next_count <= 7'd6;
@@ -84,6 +86,10 @@ module row_sequencer (
             en          <= next_count <= 7'd89;
             shutter_rst <= next_count <= 7'd5;
             shutter_tx  <= next_count >= 7'd1 && next_count <= 7'd4;
+            // The row drivers take TX to 4.5 V while this phase is high, so a shutter's TX first ties
+            // the photodiode side to FD as the pixel supply falls, and steps to 3.0 V a clock before
+            // the supply rises again. It meets TX only in a shutter.
+            tx_boost    <= next_count == 7'd1;
         end
 
 endmodule

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 module column_logic (
     input  wire [21:0] in,
-    output wire [15:0] out
+    output wire [16:0] out
 );
 
     // inputs, most significant bit first on the instance
@@ -14,13 +14,13 @@ module column_logic (
 
     wire [9:0] read_row;
     wire [9:0] shutter_row;
-    wire       rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, clamp;
+    wire       rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, tx_boost, clamp;
 
     row_sequencer sequencer (
         .clk(clk), .rst_n(rst_n), .start_row(start_row), .exposure(exposure),
         .read_row(read_row), .shutter_row(shutter_row),
         .rst(rst), .tx(tx), .sel(sel), .shutter_rst(shutter_rst), .shutter_tx(shutter_tx),
-        .shr(shr), .shs(shs), .en(en), .rd(rd), .clamp(clamp)
+        .shr(shr), .shs(shs), .en(en), .rd(rd), .tx_boost(tx_boost), .clamp(clamp)
     );
 
     wire [1023:0] rst_line, tx_line, sel_line;
@@ -37,6 +37,6 @@ module column_logic (
                   tx_line[30],  tx_line[31],  tx_line[32],
                   sel_line[30], sel_line[31], sel_line[32],
                   seg_line[0],  seg_line[1],
-                  shr, shs, en, rd, clamp};
+                  shr, shs, en, rd, tx_boost, clamp};
 
 endmodule

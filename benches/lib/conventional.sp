@@ -2,10 +2,10 @@
 * Needs cells pixel, sink, cds, level_shifter, reset_drain, bus_clamp and the driver, bus and photodiode models.
 
 * Ports as one_segment, so that one row_phases drives both; in_seg has no switch to drive here.
-.subckt conventional in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
+.subckt conventional in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp
 + pd30 pd outr outs near vsup vddl params: vidle=1.9
 
-* drivers and level shifters, RST and TX from the row drivers' rails
+* drivers and level shifters, RST and TX from the row drivers' rails, TX's driver taking the TX boost phase
 Vrst_rail vrsth 0 pwl(0 0 100n {vrst_high})
 Vtx_rail vtxh 0 pwl(0 0 100n {vtx_high})
 Xd_rst30 in_rst30 l_rst30 vddl 0 driver18
@@ -18,12 +18,13 @@ Xd_shr in_shr l_shr vddl 0 driver18
 Xd_shs in_shs l_shs vddl 0 driver18
 Xd_en in_en l_en vddl 0 driver18
 Xd_rd in_rd l_rd vddl 0 driver18
+Xd_txb in_txb l_txb vddl 0 driver18
 Xd_clamp in_clamp l_clamp vddl 0 driver18
 Xl_rst30 l_rst30 w_rst30 nc_rst30 vddl vrsth 0 level_shifter
-Xl_tx30 l_tx30 w_tx30 nc_tx30 vddl vtxh 0 level_shifter wpo=0.42 lpo=10
+Xt_tx30 l_tx30 l_txb w_tx30 vddl vtxh vrsth 0 tx_driver
 Xl_sel30 l_sel30 w_sel30 nc_sel30 vddl vsup 0 level_shifter
 Xl_rst l_rst w_rst nc_rst vddl vrsth 0 level_shifter
-Xl_tx l_tx w_tx nc_tx vddl vtxh 0 level_shifter wpo=0.42 lpo=10
+Xt_tx l_tx l_txb w_tx vddl vtxh vrsth 0 tx_driver
 Xl_sel l_sel w_sel nc_sel vddl vsup 0 level_shifter
 Xl_shr l_shr shr shrb vddl vsup 0 level_shifter
 Xl_shs l_shs shs shsb vddl vsup 0 level_shifter

@@ -6,7 +6,7 @@
 * supply low 10 to 30 ns), so the shutter leaves the photodiode at one level whatever it held
 * before, with one pixel-supply pulse a row. A pixel's charge is collected in its read row, from 150
 * to 250 ns.
-.subckt row_phases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_clamp
+.subckt row_phases in_rst30 in_tx30 in_sel30 in_rst in_tx in_sel in_seg in_shr in_shs in_en in_rd in_txb in_clamp
 + params: t0=24.4u pairs=2
 .param ta={t0-(2*pairs-1)*1u} tb={t0-(2*pairs-2)*1u}
 
@@ -16,6 +16,8 @@ Vshs in_shs 0 pulse(0 {vdd_logic} {ta+490n} 1n 1n 389n 1u {2*pairs})
 Ven in_en 0 pulse(0 {vdd_logic} {ta} 1n 1n 899n 1u {2*pairs})
 Vseg in_seg 0 pulse(0 {vdd_logic} {ta} 1n 1n 999n 1u {2*pairs})
 Vrd in_rd 0 pulse(0 {vdd_logic} {ta+10n} 1n 1n 19n 1u {2*pairs})
+* TX boost phase to the row drivers, 10 to 20 ns: TX at 4.5 V in a shutter while it is high
+Vtxb in_txb 0 pulse(0 {vdd_logic} {ta+10n} 1n 1n 9n 1u {2*pairs})
 Vclamp in_clamp 0 pulse(0 {vdd_logic} {ta} 1n 1n 69n 1u {2*pairs})
 
 * pixel 30, read in rows A and shuttered at the start of rows B

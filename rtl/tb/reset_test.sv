@@ -15,13 +15,13 @@ module reset_test;
     logic [9:0]            exposure;
     logic [9:0]            read_row;
     logic [9:0]            shutter_row;
-    logic                  rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, clamp;
+    logic                  rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, tx_boost, clamp;
     logic [ROWS-1:0]       rst_line, tx_line, sel_line;
     logic [SEGMENTS-1:0]   seg_line;
 
     row_sequencer sequencer (
         .clk, .rst_n, .start_row, .exposure, .read_row, .shutter_row,
-        .rst, .tx, .sel, .shutter_rst, .shutter_tx, .shr, .shs, .en, .rd, .clamp
+        .rst, .tx, .sel, .shutter_rst, .shutter_tx, .shr, .shs, .en, .rd, .tx_boost, .clamp
     );
 
     row_decoder #(.ROWS(ROWS), .SEGMENT_ROWS(SEGMENT_ROWS)) decoder (
@@ -58,6 +58,7 @@ module reset_test;
         count("shs", $isunknown(shs), where);
         count("en", $isunknown(en), where);
         count("rd", $isunknown(rd), where);
+        count("tx_boost", $isunknown(tx_boost), where);
         count("clamp", $isunknown(clamp), where);
         count("rst_line", $isunknown(rst_line), where);
         count("tx_line", $isunknown(tx_line), where);
@@ -66,7 +67,7 @@ module reset_test;
     endtask
 
     // any output that turns unknown once reset has been asserted, between the samples too
-    always @(read_row, shutter_row, rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, clamp,
+    always @(read_row, shutter_row, rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, tx_boost, clamp,
              rst_line, tx_line, sel_line, seg_line)
         if (checking) begin
             changes_seen++;

@@ -16,13 +16,13 @@ module sequencer_tb;
     logic [9:0]            exposure;
     logic [9:0]            read_row;
     logic [9:0]            shutter_row;
-    logic                  rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, clamp;
+    logic                  rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, tx_boost, clamp;
     logic [ROWS-1:0]       rst_line, tx_line, sel_line;
     logic [SEGMENTS-1:0]   seg_line;
 
     row_sequencer sequencer (
         .clk, .rst_n, .start_row, .exposure, .read_row, .shutter_row,
-        .rst, .tx, .sel, .shutter_rst, .shutter_tx, .shr, .shs, .en, .rd, .clamp
+        .rst, .tx, .sel, .shutter_rst, .shutter_tx, .shr, .shs, .en, .rd, .tx_boost, .clamp
     );
 
     row_decoder #(.ROWS(ROWS), .SEGMENT_ROWS(SEGMENT_ROWS)) decoder (
@@ -100,7 +100,7 @@ module sequencer_tb;
         int shutter = 0;
         int time_ns = 0;
         logic e_sel = 1'b0, e_clamp = 1'b0, e_rst = 1'b0, e_rd = 1'b0, e_shr = 1'b0, e_tx = 1'b0;
-        logic e_shs = 1'b0, e_en = 1'b0, e_shutter_rst = 1'b0, e_shutter_tx = 1'b0;
+        logic e_shs = 1'b0, e_en = 1'b0, e_shutter_rst = 1'b0, e_shutter_tx = 1'b0, e_tx_boost = 1'b0;
         logic [ROWS-1:0] e_rst_line = '0, e_tx_line = '0, e_sel_line = '0;
         logic [SEGMENTS-1:0] e_seg_line = '0;
 
@@ -118,6 +118,7 @@ module sequencer_tb;
             e_en = high(time_ns, 0, 900);
             e_shutter_rst = high(time_ns, 0, 60);
             e_shutter_tx = high(time_ns, 10, 50);
+            e_tx_boost = high(time_ns, 10, 20);
             if (e_rst) e_rst_line[row] = 1'b1;
             if (e_shutter_rst) e_rst_line[shutter] = 1'b1;
             if (e_tx) e_tx_line[row] = 1'b1;
@@ -145,6 +146,7 @@ module sequencer_tb;
         compare_bit("en", en, e_en);
         compare_bit("shutter_rst", shutter_rst, e_shutter_rst);
         compare_bit("shutter_tx", shutter_tx, e_shutter_tx);
+        compare_bit("tx_boost", tx_boost, e_tx_boost);
         compare_line("rst_line", rst_line, e_rst_line);
         compare_line("tx_line", tx_line, e_tx_line);
         compare_line("sel_line", sel_line, e_sel_line);
@@ -158,7 +160,7 @@ module sequencer_tb;
     always @(negedge rst_n) #0.1 check();
 
     // outputs move only on a rising edge of clk, or as reset is asserted, from the first reset on
-    always @(read_row, shutter_row, rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, clamp,
+    always @(read_row, shutter_row, rst, tx, sel, shutter_rst, shutter_tx, shr, shs, en, rd, tx_boost, clamp,
              rst_line, tx_line, sel_line, seg_line)
         if (last_reset >= 0.0 && $realtime != last_rise && $realtime != last_reset) begin
             off_edge_changes++;

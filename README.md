@@ -13,7 +13,7 @@ column current sink is on only inside each row's read window.
                               │                                  ├── cascoded sink (EN, filtered mirror gate)
  pixel supply VPIX ───────────┴──────────────────────────────────┼── reset-drain driver (RD)
                                                                   └── bus clamp to VLOW (CLAMP)
- 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V (RST 4.5 V, TX 3.0 V)
+ 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V (RST 4.5 V, TX 3.0 V read / 4.5 V shutter)
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `cells/`, on the kit's 5 V devices
@@ -134,8 +134,13 @@ fully on and FD resets hard to the pixel supply VPIX, whatever the pixel saw bef
 feeds both the reset and the follower drains, is also pulled to the low rail VLOW for 20 ns while
 RST is high, and the shutter of the row an exposure ahead runs inside that same reset, so one VPIX
 pulse a row serves both. The bus is clamped to VLOW through the reset, so neither the bus nor the
-follower's source carries the last row into FD. TX's high level is 3.0 V, from a row-driver rail
-of its own. Times are from the start of the row, in ns, and each signal is high over its
+follower's source carries the last row into FD. TX's high level is 3.0 V in a read, from a
+row-driver rail of its own (VTXH). In a shutter TX's row driver takes it to VRSTH's 4.5 V for its
+first 10 ns, while the sequencer's TX boost phase is high (a phase that meets TX only in a shutter):
+TX is then on hard and ties the photodiode side to FD, which falls with VPIX, whatever the pixel held
+before, and it steps to 3.0 V a clock before VPIX rises again, so the shutter leaves the photodiode
+side at one level below the one that a read's TX brings it to (Design failures, section "Lag after a
+shutter inside the read's reset with the row drivers' rails"). Times are from the start of the row, in ns, and each signal is high over its
 interval.
 
 | signal | rows | high |
@@ -145,6 +150,7 @@ interval.
 | RST | read row and shutter row | 0 to 60 |
 | RD (VPIX at VLOW) | column | 10 to 30 |
 | TX | shutter row | 10 to 50 |
+| TX at 4.5 V (TX boost phase) | shutter row | 10 to 20 |
 | SHR | column | 0 to 370 |
 | TX | read row | 400 to 480 |
 | SHS | column | 490 to 880 |
@@ -174,8 +180,8 @@ OUTS together between 880 ns, when SHS opens, and the next row's 0 ns, when SHR 
 | VDD | 3.3 V | sink, CDS, reset-drain pull-up and VPIX, level shifters | 0.2 ohm and 10 nF for the array |
 | VDDL | 1.8 V | 1.8 V inputs of the level shifters | 0.5 ohm and 2 nF |
 | VLOW | 1.8 V, sinks | the reset drain's pull-down and the bus clamp | 0.1 ohm and 10 nF |
-| VRSTH | 4.5 V | the row drivers of RST | row drivers' own rail |
-| VTXH | 3.0 V | the row drivers of TX | row drivers' own rail |
+| VRSTH | 4.5 V | the row drivers of RST, and TX's in a shutter | row drivers' own rail |
+| VTXH | 3.0 V | the row drivers of TX in a read | row drivers' own rail |
 
 VLOW takes the hard reset's charge, so no reset charge reaches the 1.8 V logic supply. It must be
 a rail that sinks: each pulse brings it about 4.8 pC a column, 0.55 mA peak a column (column bench,

@@ -24,7 +24,7 @@ drawn yet, and their strip of 7 um by about 465 um is an estimate from the netli
                               │                                  ├── cascoded sink (EN, filtered mirror gate)
  pixel supply VPIX ───────────┴──────────────────────────────────┼── reset-drain driver (RD)
                                                                   └── bus clamp to VLOW (CLAMP)
- 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V (RST 4.5 V, TX 3.0 V)
+ 1.8 V TX RST SEL SEG SHR SHS EN RD CLAMP ── level shifters ── 3.3 V (RST 4.5 V, TX 3.0 V read / 4.5 V shutter)
 ```
 
 The selected pixel's source follower drives its local bus through SEL, and the global bus through
@@ -42,8 +42,8 @@ so the current returns quickly when EN rises.
 | VDD | 3.135 | 3.3 | 3.465 | V |
 | VDDL | 1.71 | 1.8 | 1.89 | V |
 | VLOW, a rail that sinks | 1.71 | 1.8 | 1.89 | V |
-| VRSTH, the row drivers' RST rail | | 4.5 | | V |
-| VTXH, the row drivers' TX rail | | 3.0 | | V |
+| VRSTH, the row drivers' RST rail, and TX's in a shutter | | 4.5 | | V |
+| VTXH, the row drivers' TX rail in a read | | 3.0 | | V |
 | temperature | -20 | 27 | 85 | C |
 | IBIAS, from the sensor's bias generator | | 1 | | uA |
 | row time, 100 clocks | | 1 | | us |
@@ -87,7 +87,10 @@ corner.
 Every 1.8 V input goes through a level shifter (a 1.8 V inverter, a cross-coupled 3.3 V latch and
 an inverter driver) to its line. The row and segment lines are shared by every column, so
 their level shifters belong with the row drivers at the side of the array, those of RST on
-VRSTH (4.5 V) and those of TX on VTXH (3.0 V). The column bench drives them as full lines across
+VRSTH (4.5 V) and those of TX on VTXH (3.0 V), except while the sequencer's TX boost phase is
+high (10 to 20 ns, which TX meets only in a shutter), when TX's row driver takes it to VRSTH. The
+benches' TX row driver (`tx_driver` in the driver library) has a pull-up on each rail, never on
+together; the integrator's row driver must give TX these two levels in this order. The column bench drives them as full lines across
 1,024 columns, with each column's gate load and the wire at the corner, from one side. The column
 phases (SHR, SHS, EN, RD and CLAMP) are also common to every column, and SHR, SHS and EN run along
 the bottom of the array as full lines in the column bench too. The CDS output is OUTR minus OUTS. Each output holds the bus on 300 fF, and the benches
@@ -112,6 +115,7 @@ FD. Times are from the start of the row in ns, and each signal is high over its 
 | RST | read row and shutter row | 0 to 60 |
 | RD (VPIX at VLOW) | column | 10 to 30 |
 | TX | shutter row | 10 to 50 |
+| TX at 4.5 V (TX boost phase) | shutter row | 10 to 20 |
 | SHR | column | 0 to 370 |
 | TX | read row | 400 to 480 |
 | SHS | column | 490 to 880 |
@@ -186,6 +190,7 @@ of `clk`.
 | shutter_row | output | 10 | row being shuttered, read_row plus exposure |
 | rst, tx, sel | output | 1 each | the read row's phases |
 | shutter_rst, shutter_tx | output | 1 each | the shutter row's phases |
+| tx_boost | output | 1 | to the row drivers: TX at VRSTH while high, 10 to 20 ns of each row |
 | shr, shs, en, rd, clamp | output | 1 each | column phases |
 
 The row decoder (`rtl/row_decoder.sv`, parameters ROWS = 1024 and SEGMENT_ROWS = 32) turns the two

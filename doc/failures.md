@@ -439,8 +439,35 @@ and the shutter back at the end of the row (RST 890 to 990 ns, TX 900 to 980 ns)
 supply pulse of its own, FD being held at VPIX by the hard reset, lag read 20.4 mV at ss_cold, and
 the run at tt stopped with 'timestep too small' at VLOW's source (scratch runs), so the shutter's
 place is not the cause either: with TX at 3.0 V a shutter whose FD is held by RST leaves charge that
-a read with FD floating does not. This is left for
-the next change, and the row is listed in `signoff/pending`.
+a read with FD floating does not.
+
+The cause was found by saving the photodiode side of TX (the contacted diffusion at TX's source,
+about 0.6 fF with its wiring, nearly half of it TX's gate) in a scratch history run at tt: every
+read's TX and every shutter left the well empty, but the shutter left the photodiode side at
+0.88 V after a dark row and at 0.69 V after a saturated one. With TX at 3.0 V that node only climbs
+toward TX's channel in subthreshold, so it ends near where it started, plus a logarithm of the
+time, and the next read's TX carried the difference (about 700 e-) to FD; a longer shutter TX helps
+only by that logarithm, as the attempts above showed.
+
+A TX at 4.5 V through the whole shutter, from a rail switched by the row's RST, read 0.36 mV at tt
+and 0.14 mV at ss_cold (scratch history runs with an ideal switched rail), and 0.084 and 0.148 mV
+with a row driver that has a pull-up on each rail (`signoff sim ... history` on the working tree).
+But it left the photodiode side at FD's level as TX fell, and where FD was back at the pixel supply
+by then that level lay above a read's channel: the model's charge-to-voltage deck, whose pixel
+supply has no wire and recovers in 2 ns, lost the first 900 e- of every read (CDS 0.3 mV at 0 e-
+and 48 mV at 2,012 e-, model bench at tt, INL 6.2%). Ending the 4.5 V level with RD (a version that
+took the RD phase) failed the same way, because TX's slow step down overlapped FD's return.
+
+Fix: a sequencer phase of its own, TX boost, high from 10 to 20 ns of every row, which meets TX
+only in a shutter. TX's row driver (`tx_driver` in the benches' driver library) takes TX to 4.5 V
+while it is high and to 3.0 V otherwise: TX is on hard while RST takes FD down with the pixel
+supply, so the photodiode side follows FD whatever it held, and the step to 3.0 V a clock before
+the supply returns couples it below TX's channel, from where it climbs for about 20 ns. A read's
+80 ns TX at the same 3.0 V passes that level, so the read takes a small fixed pedestal and never
+leaves charge on the photodiode side. Lag read 0.02 mV at tt and 0.51 mV at ss_cold, the dark read
+34.2 and 28.5 mV (against 4.7 and 2.8 mV before), and the model's INL 0.38% at tt and 0.33% at
+ss_cold (`signoff sim` of history and model on the working tree). The history bench now names
+lag_mv as printed, because signoff took 0.02 mV against a 1 mV limit for a unit error.
 
 ## Model's reset settling at ff_hot after VPIX took its drawn wire
 
@@ -449,8 +476,14 @@ In the same CI run the model's reset settling at ff_hot was 56.0 ns against the 
 capacitance, the model bench read 6.7% at ff_hot with the clamp's release kick in the model (a
 scratch run on the merged repairs), and the transistors' reset settling was 84.9 ns. At ff_hot
 the reset step is only about 10 mV, because the hard reset raises FD and the bus settles close to
-the clamp level, so the settling time rests on small terms. Not yet mended; listed in
-`signoff/pending`.
+the clamp level, so the settling time rests on small terms.
+
+Cause: the transistors' read deck ran at reltol 1e-4, and at that tolerance the bus's final reset
+level at ff_hot sat 2.4 mV above the level that reltol 1e-5 gives (1.6861 against 1.6837 V, the
+same deck rerun by hand), which is a third of the 7 mV step, so the transistors' settling time was
+short by 9 ns. Fix: the model's transistor read runs at reltol 1e-5, as the history bench does
+(52 s at ff_hot). The model bench then read 8.8% at tt, 9.5% at ss_cold, 10.1% at ss_hot and 10.1%
+at ff_hot (`signoff sim ... model` at each corner on the working tree).
 
 ## Model's reset settling started from the clamped level
 
