@@ -120,37 +120,39 @@ Xd_en in_en l_en vlinel 0 driver18
 Xd_rd in_rd l_rd vddl 0 driver18
 Xd_clamp in_clamp l_clamp vddl 0 driver18
 
-* level shifters and line drivers of the array lines; TX's row driver (driver library) takes the
+* level shifters and line drivers of the array lines, between them nodes h_*, never d_*, which are
+* the sequencer's digital nodes (a shared name tied the two, and the lines did not follow the
+* warm-up rows' trains, Design failures); TX's row driver (driver library) takes the
 * sequencer's TX boost phase and drives the line at 4.5 V while it is high (only in a shutter) and
 * at 3.0 V otherwise
 Xd_txb in_txb l_txb vlinel 0 driver18
 * TX's level shifter is no longer starved: the full line's RC sets its edge, and SHR falls three
 * clocks before TX rises (row timeline), so the order no longer rests on a slow TX edge.
-Xl_rst30 l_rst30 d_rst30 nc_rst30 vlinel vrsth 0 level_shifter
-Xl_rst31 l_rst31 d_rst31 nc_rst31 vlinel vrsth 0 level_shifter
-Xl_rst32 l_rst32 d_rst32 nc_rst32 vlinel vrsth 0 level_shifter
-Xl_sel30 l_sel30 d_sel30 nc_sel30 vlinel vline 0 level_shifter
-Xl_sel31 l_sel31 d_sel31 nc_sel31 vlinel vline 0 level_shifter
-Xl_sel32 l_sel32 d_sel32 nc_sel32 vlinel vline 0 level_shifter
-Xl_seg0 l_seg0 d_seg0 nc_seg0 vlinel vline 0 level_shifter
-Xl_seg1 l_seg1 d_seg1 nc_seg1 vlinel vline 0 level_shifter
-Xl_shr l_shr d_shr nc_shr vlinel vline 0 level_shifter
-Xl_shs l_shs d_shs nc_shs vlinel vline 0 level_shifter
-Xl_en l_en d_en nc_en vlinel vline 0 level_shifter
-Xb_rst30 d_rst30 rst30_near vrsth 0 line_driver wn=8 wp=16
-Xb_rst31 d_rst31 rst31_near vrsth 0 line_driver wn=8 wp=16
-Xb_rst32 d_rst32 rst32_near vrsth 0 line_driver wn=8 wp=16
+Xl_rst30 l_rst30 h_rst30 nc_rst30 vlinel vrsth 0 level_shifter
+Xl_rst31 l_rst31 h_rst31 nc_rst31 vlinel vrsth 0 level_shifter
+Xl_rst32 l_rst32 h_rst32 nc_rst32 vlinel vrsth 0 level_shifter
+Xl_sel30 l_sel30 h_sel30 nc_sel30 vlinel vline 0 level_shifter
+Xl_sel31 l_sel31 h_sel31 nc_sel31 vlinel vline 0 level_shifter
+Xl_sel32 l_sel32 h_sel32 nc_sel32 vlinel vline 0 level_shifter
+Xl_seg0 l_seg0 h_seg0 nc_seg0 vlinel vline 0 level_shifter
+Xl_seg1 l_seg1 h_seg1 nc_seg1 vlinel vline 0 level_shifter
+Xl_shr l_shr h_shr nc_shr vlinel vline 0 level_shifter
+Xl_shs l_shs h_shs nc_shs vlinel vline 0 level_shifter
+Xl_en l_en h_en nc_en vlinel vline 0 level_shifter
+Xb_rst30 h_rst30 rst30_near vrsth 0 line_driver wn=8 wp=16
+Xb_rst31 h_rst31 rst31_near vrsth 0 line_driver wn=8 wp=16
+Xb_rst32 h_rst32 rst32_near vrsth 0 line_driver wn=8 wp=16
 Xt_tx30 l_tx30 l_txb tx30_near vlinel vtxh vrsth 0 tx_driver wn=8 wp=16 lp=0.5
 Xt_tx31 l_tx31 l_txb tx31_near vlinel vtxh vrsth 0 tx_driver wn=8 wp=16 lp=0.5
 Xt_tx32 l_tx32 l_txb tx32_near vlinel vtxh vrsth 0 tx_driver wn=8 wp=16 lp=0.5
-Xb_sel30 d_sel30 sel30_near vline 0 line_driver wn=8 wp=16
-Xb_sel31 d_sel31 sel31_near vline 0 line_driver wn=8 wp=16
-Xb_sel32 d_sel32 sel32_near vline 0 line_driver wn=8 wp=16
-Xb_seg0 d_seg0 seg0_near vline 0 line_driver wn=8 wp=16
-Xb_seg1 d_seg1 seg1_near vline 0 line_driver wn=8 wp=16
-Xb_shr d_shr shr_near vline 0 line_driver wn=16 wp=32
-Xb_shs d_shs shs_near vline 0 line_driver wn=16 wp=32
-Xb_en d_en en_near vline 0 line_driver wn=16 wp=32
+Xb_sel30 h_sel30 sel30_near vline 0 line_driver wn=8 wp=16
+Xb_sel31 h_sel31 sel31_near vline 0 line_driver wn=8 wp=16
+Xb_sel32 h_sel32 sel32_near vline 0 line_driver wn=8 wp=16
+Xb_seg0 h_seg0 seg0_near vline 0 line_driver wn=8 wp=16
+Xb_seg1 h_seg1 seg1_near vline 0 line_driver wn=8 wp=16
+Xb_shr h_shr shr_near vline 0 line_driver wn=16 wp=32
+Xb_shs h_shs shs_near vline 0 line_driver wn=16 wp=32
+Xb_en h_en en_near vline 0 line_driver wn=16 wp=32
 
 * full lines, the bench's column at the far end (column 1,023); each line's own column is the real
 * pixel or column bottom on its far node

@@ -464,8 +464,9 @@ while it is high and to 3.0 V otherwise: TX is on hard while RST takes FD down w
 supply, so the photodiode side follows FD whatever it held, and the step to 3.0 V a clock before
 the supply returns couples it below TX's channel, from where it climbs for about 20 ns. A read's
 80 ns TX at the same 3.0 V passes that level, so the read takes a small fixed pedestal and never
-leaves charge on the photodiode side. Lag read 0.02 mV at tt and 0.51 mV at ss_cold, the dark read
-34.2 and 28.5 mV (against 4.7 and 2.8 mV before), and the model's INL 0.38% at tt and 0.33% at
+leaves charge on the photodiode side. Lag read 0.02 mV at tt, 0.51 mV at ss_cold, 0.71 mV at
+ss_hot and 0.02 mV at ff_hot, the dark read 34.2 and 28.5 mV at tt and ss_cold (against 4.7 and
+2.8 mV before), and the model's INL 0.38% at tt and 0.33% at
 ss_cold (`signoff sim` of history and model on the working tree). The history bench now names
 lag_mv as printed, because signoff took 0.02 mV against a 1 mV limit for a unit error.
 
@@ -501,3 +502,15 @@ clamp's rail, and counted the clamp's DC current as kick (+41.8 fC at tt).
 The transfer bench, written before the wires followed the corner, did not include the wire
 library that the one-segment column's row wires need, so it gave no value at any corner in the CI
 run of ab6bf7f. It includes it now; a `signoff sim` at tt read 2.8e-5% left.
+
+## Array lines' drivers shared names with the sequencer's digital nodes
+
+The column bench's level shifters of the array lines drove nodes named `d_rst30`, `d_shr` and so
+on, the names of the sequencer's digital outputs into its DAC bridge. ngspice took no error, but
+the analog node read 3 mV while its level shifter's latch said 3.3 V, so the lines did not follow
+the warm-up rows' pulse trains: in doc/column_rows.png of the CI run of ab6bf7f, OUTR and OUTS sat
+at 0 V until row 30, and row 30 read 155 mV dark. Found by reading the warm-up's nodes in a scratch
+copy of that run's deck cut at 18.7 us (in_shr and the driver at 1.8 V, the shifter's output at
+3 mV, SHR at 0 V); renaming the shifter's output alone gave SHR at 3.3 V there. The nodes between
+the level shifters and the line drivers are now `h_*`.
+
