@@ -128,8 +128,13 @@ set ron_seg = "$&ron_seg"
 echo "ron_sel_ohm = $&ron_sel"
 echo "ron_seg_ohm = $&ron_seg"
 echo "gain_uv_per_e $gain" > noise_values.txt
-foreach line rst30 tx30 sel30 rst tx shr rd clamp
+foreach line rst30 sel30 rst shr rd clamp
   let ron = 1/@m.xcol.xl_{$line}.xno.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  echo "ron_ls_{$line} $&ron" >> noise_values.txt
+end
+* TX's row driver holds its line low through its own pull-down
+foreach line tx30 tx
+  let ron = 1/@m.xcol.xt_{$line}.xn.msky130_fd_pr__nfet_g5v0d10v5[gds]
   echo "ron_ls_{$line} $&ron" >> noise_values.txt
 end
 foreach line sel seg shs en

@@ -30,7 +30,7 @@ simulates its extracted netlist.
 | cds | `cells/cds.spice` | two 300 fF hold capacitors of five MIM units each, NMOS switches with half-size dummies |
 | reset_drain | `cells/reset_drain.spice` | drives the pixel supply VPIX at VDD, or at VLOW for a hard reset |
 | bus_clamp | `cells/bus_clamp.spice` | holds the bus at VLOW while the read row resets |
-| level_shifter | `cells/level_shifter.spice` | 1.8 V to 3.3 V latch with inverter drivers; TX uses a slow pull-up |
+| level_shifter | `cells/level_shifter.spice` | 1.8 V to 3.3 V latch with inverter drivers; the benches' TX row driver (driver library) puts two into the 4.5 V domain, one for TX and one for TX with the boost phase |
 
 ## Results
 
@@ -140,7 +140,8 @@ first 10 ns, while the sequencer's TX boost phase is high (a phase that meets TX
 TX is then on hard and ties the photodiode side to FD, which falls with VPIX, whatever the pixel held
 before, and it steps to 3.0 V a clock before VPIX rises again, so the shutter leaves the photodiode
 side at one level below the one that a read's TX brings it to (Design failures, section "Lag after a
-shutter inside the read's reset with the row drivers' rails"). Times are from the start of the row, in ns, and each signal is high over its
+shutter inside the read's reset with the row drivers' rails"). Times are from the start of the
+row, in ns, and each signal is high over its
 interval.
 
 | signal | rows | high |
@@ -264,8 +265,9 @@ the read row, the shutter row an exposure ahead, and the phases of the row timel
 flip-flops. A reset clears every phase at once, the start row and the exposure are taken while it
 is held, and the first clock edge after its release begins the start row. `rtl/row_decoder.sv`
 turns the two addresses and the phases into row lines and the segment selects, with every
-unaddressed line low. The decoder belongs with the pitch-matched row drivers, so the flow takes
-the sequencer alone.
+unaddressed line low. The TX boost phase goes to the row drivers unaddressed: each TX row driver
+takes TX to VRSTH while it is high, which TX meets only in a shutter. The decoder belongs with the
+pitch-matched row drivers, so the flow takes the sequencer alone.
 
 The column bench runs both through d_cosim as a Verilator library (`make logic`), because Icarus
 under d_cosim runs only once per ngspice process and the deck runs six transients (R14). The

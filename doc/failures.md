@@ -514,3 +514,16 @@ copy of that run's deck cut at 18.7 us (in_shr and the driver at 1.8 V, the shif
 3 mV, SHR at 0 V); renaming the shifter's output alone gave SHR at 3.3 V there. The nodes between
 the level shifters and the line drivers are now `h_*`.
 
+
+## Noise bench named TX's old level shifter
+
+The CI run of 2b17369 ended SIGNOFF FAIL on the noise bench alone (read noise, its operating point
+and the input-referred stretch row gave no value at any corner), because the bench reads each
+line driver's on-resistance by device name and still named TX's level shifter, which TX's row
+driver replaced. The bench and its post-processing now name the row driver's pull-down (and count
+the driver's other devices with the level shifters); `signoff sim ... noise` then read 381.4,
+346.0, 376.3 and 424.4 uV at tt, ss_cold, ss_hot and ff_hot on the working tree. Every other row
+of `signoff/altseg.toml` was met in that run, lag at 0.02, 0.51, 0.71 and 0.02 mV. The column
+offset at ss_cold (a project row, at most 3 mV) rose from 0.10 to 1.05 mV in it: the dark read's
+pedestal from the shutter's photodiode side moves with mismatch at ss_cold (26.4 to 30.4 mV over
+the 30 samples, against 33.8 to 34.3 mV at tt). This is not mended; it is left within the row.
