@@ -21,8 +21,9 @@ import noise_post  # noqa: E402
 import settle_time  # noqa: E402
 
 CHARGE = 20000
-# the INL ramp's top: the full well, the swing's 10% gain point at ss_cold (16,128 e- in a swing run), rounded down
-FULL_WELL = 16100
+# the INL ramp's top: the full well, the swing's 10% gain point at ss_cold (17,684 e- in the CI run of
+# 2f69f83, with the shutter's TX boost), rounded down
+FULL_WELL = 17600
 CURVE_STEP = 2500
 RAMP_STEPS = 64
 BRIGHT = 12000

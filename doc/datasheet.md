@@ -211,42 +211,46 @@ with slow and fast corners and a 5% derate.
 
 The photodiode model holds no charge above its 1.5 V pinning level and empties completely through
 TX; the figures below count every output from the dark read of the same pixel. They are from the
-CI run of ab6bf7f, which is not a sign-off: in that run a pixel read about 700 e- high after a
-bright shutter or a saturated read (row `history_lag`, listed in `signoff/pending`), which also
-lowers the swing bench's small-signal gain (40.5 uV/e- in a scratch swing run at ss_cold before
-the shutter moved into the read's reset), and the transfer bench did not run.
+CI run of 2f69f83 on a clean clone (`bash .ci/run`, SIGNOFF PASS on both configurations).
 
 | figure | value | corner, bench |
 |---|---|---|
-| full well, the charge where the gain from charge has fallen 10% | 16,553 e- | ss_cold, swing (worst corner) |
-| linear swing at the CDS output, from the dark read | 660.0 mV | ss_cold, swing |
-| conversion gain at the CDS output, first 2,000 e- | 33.6 uV/e- | ss_cold, swing |
-| read noise | 9.2 e- rms | ss_cold, noise |
-| dynamic range, full well over read noise | 1,800 (65 dB) | ss_cold |
-| electrons left in the photodiode after TX, worst of 12,000 e- and the full well | not measured % | every corner, transfer |
-| FD's move at 0 e-, TX's own feedthrough | not measured mV | tt, transfer |
+| full well, the charge where the gain from charge has fallen 10% | 17,684 e- | ss_cold, swing (the swing row's corner) |
+| linear swing at the CDS output, from the dark read | 717.8 mV | ss_cold, swing |
+| conversion gain at the CDS output, first 2,000 e- | 41.15 uV/e- | ss_cold, swing |
+| read noise | 8.41 e- rms | ss_cold, noise |
+| dynamic range, full well over read noise | 2,100 (66.5 dB) | ss_cold |
+| electrons left in the photodiode after TX, worst of 12,000 e- and the full well | 3.8e-5 % | every corner, transfer (worst at ss_cold) |
+| FD's move across a read's TX at 0 e-: TX's feedthrough and the shutter's pedestal | -36.7 mV | tt, transfer |
 
 The model's INL over 0 to the full well is given under Results (stretch row `model_inl`), and
-over 0 to 12,000 e- it is 0.67 % at tt (model bench).
+over 0 to 12,000 e- it is 0.55 % at tt (model bench, same run).
+
+The dark read's pedestal: the shutter leaves TX's photodiode side (its contacted diffusion, about
+0.6 fF) a little below the level that a read's 80 ns TX at 3.0 V brings it to, so every read carries
+a few hundred electrons from it to FD with the photodiode's own charge. It is the same in every
+row, and the output is counted from the dark read. Over the 30 mismatch samples of the offset
+bench the dark read spans 33.8 to 34.3 mV at tt but 26.4 to 30.4 mV at ss_cold, where the
+pedestal follows TX's threshold (column offset 1.05 mV at ss_cold against the row's 3 mV).
 
 ## Supplies
 
 Each supply of the column bench comes through one column's share of a supply network: the
 array's series resistance times 1,024 and its decoupling over 1,024. The figures are from the
-column bench at tt in the CI run of ab6bf7f.
+column bench at tt in the CI run of 2f69f83.
 
 | supply | network for the array | per column at tt (column bench) |
 |---|---|---|
-| VDD | 0.2 ohm, 10 nF | 62.3 uW gross, droop 66.9 mV |
+| VDD | 0.2 ohm, 10 nF | 62.27 uW gross, droop 66.9 mV |
 | VDDL | 0.5 ohm, 2 nF | 0.12 uW gross |
-| VLOW | 0.1 ohm, 10 nF | 2.16 uW sourced; takes 4.81 uA, 4.82 pC a pulse, 0.55 mA peak; rises 44.5 mV |
-| array lines, VRSTH and VTXH | drivers' own rails | 0.40 uW, one column's share |
+| VLOW | 0.1 ohm, 10 nF | 1.98 uW sourced; takes 4.82 uA, 4.82 pC a pulse, 0.55 mA peak; rises 44.7 mV |
+| array lines, VRSTH and VTXH | drivers' own rails | 0.41 uW, one column's share |
 
 ## Wires at the corners
 
 The bus wire is 32 sections of met2 0.3 um, each 224 um, and the row wires are met3 0.34 um. Both
 take the kit's sheet resistance, width tolerance and temperature coefficient at the corner, and
-the cap corner's dielectric. The figures are the column bench's (`bus_wire_r_ohm`,
+the cap corner's dielectric. The figures are the column bench's in the CI run of 2f69f83 (`bus_wire_r_ohm`,
 `bus_wire_c_ff`): R is the whole wire, and C leaves out the two drawn segments' sections, whose
 wire is in their extracted netlist.
 
@@ -259,17 +263,57 @@ wire is in their extracted netlist.
 
 ## Results
 
-The repaired column is not signed off yet. Its last CI run (ab6bf7f, on a clean clone) ended
-SIGNOFF FAIL on the lag and on the model's settling at ff_hot, and the README's results table
-gives every figure of that run. The rows not met are in `signoff/pending`. The results tables of
-the release (CI run at 47928ff) no longer describe the circuit and were removed from this page.
+The CI run of 2f69f83 on a clean clone (`bash .ci/run` with an empty HOME, 44 minutes on 8 cores)
+ended SIGNOFF PASS on `signoff/altseg.toml` and `signoff/segment.toml`. The stretch row `model_inl`
+is missed at ff_hot and stays listed in `signoff/pending`. In the column benches the segment is
+extracted and the other blocks are schematics. The table below is that run's.
+
+Generated by `tools/datasheet_table.py` from `build/signoff/altseg` (signoff 1.6c, verdict PASS).
+
+| row | what it holds | limit | unit | min | typ (tt) | max | view | status | run |
+|---|---|---|---|---|---|---|---|---|---|
+| `read_typical` | bright (12,000 e-) minus dark CDS output, consecutive rows in two segments | at least 300 | mV | 508.4 | 508.4 | 508.4 | schematic, segment extracted | met | altseg |
+| `read` | bright (12,000 e-) minus dark CDS output, consecutive rows in two segments | at least 300 | mV | 473.2 | 508.4 | 522.7 | schematic, segment extracted | met | altseg |
+| `settle_reset` | reset level error at its sample, 340 ns after RST falls | at most 1 | mV | 0.07 | 0.07 | 0.22 | schematic, segment extracted | met | altseg |
+| `settle_signal` | signal level error at its sample, 400 ns after TX falls | at most 1 | mV | 0.03 | 0.07 | 0.13 | schematic, segment extracted | met | altseg |
+| `sink_wakeup` | sink current error 100 ns after bias enable | at most 2 | % | 0.0401 | 0.0401 | 0.4171 | schematic | met | altseg |
+| `cds_swing` | linear CDS output swing | at least 600 | mV | 717.8 |  | 717.8 | schematic, segment extracted | met | altseg |
+| `read_noise` | temporal noise at the CDS output, an estimate from .noise plus kT/C | at most 700 | uV rms | 346 | 381.4 | 424.4 | schematic, segment extracted | met | altseg |
+| `column_fpn` | column offset after CDS, untrimmed, fixed-seed mismatch | at most 3 | mV | 0.1313 | 0.1313 | 0.1313 | schematic, segment extracted | met | altseg |
+| `power` | average power per column over whole rows, level shifters included | at most 70 | uW | 64.78 | 64.78 | 64.78 | schematic, segment extracted | met | altseg |
+| `sink_leakage` | disabled sink current | at most 10 | nA | 0.4359 |  | 0.4359 | schematic | met | altseg |
+| `startup` | sink current or level-shifter output not as intended once both supplies are up, both supply orders, 100 ns and 100 us ramps | at most 0 |  | 0 | 0 | 0 | schematic | met | altseg |
+| `model_settling` | model settling time against the transistors | at most 15 | % | 8.87 | 8.87 | 10.17 | model | met | altseg |
+| `sequencer_bench` | self-checking bench of the row sequencer against its reference model | at most 0 |  | 0 | 0 | 0 | RTL in Icarus | met | altseg |
+| `sequencer_reset` | outputs unknown after reset in Icarus | at most 0 |  | 0 | 0 | 0 | RTL in Icarus | met | altseg |
+| `flow_routed` | routing violations after the stock OpenROAD flow | at most 0 |  | 0 | 0 | 0 | routed layout | met | altseg |
+| `flow_slack` | worst setup or hold slack at slow and fast corners with a 5% derate | at least 0 | ns | 0.1304 | 0.1304 | 0.1304 | routed layout | met | altseg |
+| `input_noise` | read noise referred to the floating diffusion | at most 20 (stretch) | e- rms | 8.407 | 9.048 | 9.901 | schematic, segment extracted | met (stretch) | altseg |
+| `model_inl` | model INL over a 64-step charge ramp | at most 0.5 (stretch) | % | 0.3277 | 0.3839 | 0.9286 | model | missed (stretch) | altseg |
+| *project rows* | | | | | | | | | |
+| `settle_step` | CDS step of the read on which signal settling is judged | at least 600 | mV | 698.9 | 736.5 | 738.6 | schematic, segment extracted | met | altseg |
+| `sample_order_tx` | TX starts to rise after the SHR switch has opened | at least 0 | ns | 12.15 | 18.15 | 19.15 | schematic, segment extracted | met | altseg |
+| `sample_order_en` | the sink starts to turn off after the SHS switch has opened | at least 0 | ns | 4.84 | 9.83 | 10.62 | schematic, segment extracted | met | altseg |
+| `noise_operating_point` | FD and bus in the noise operating point against the transient's signal phase | at most 10 | mV | 5.101 | 5.585 | 6.626 | schematic, segment extracted | met | altseg |
+| `sample_order_tx_mismatch` | TX starts to rise after the SHR switch has opened, in every mismatch sample | at least 0 | ns | 31.9 | 32.1 | 32.52 | schematic, segment extracted | met | altseg |
+| `column_fpn_corners` | column offset after CDS, untrimmed, fixed-seed mismatch, at the slow cold and fast hot corners | at most 3 | mV | 0.2048 |  | 1.046 | schematic, segment extracted | met | altseg |
+| `mismatch_drawn` | spread of the threshold difference of the SHR and SHS switches over the offset samples, 8.2 mV expected, so the run draws mismatch | at least 4 | mV | 10.44 | 10.44 | 10.44 | schematic, segment extracted | met | altseg |
+| `segment_saving` | settling time of a conventional column over the segmented one | at least 1.5 (stretch) |  | 1.592 | 2.293 | 2.418 | schematic, segment extracted | met (stretch) | altseg |
+| `pd_left` | electrons left in the photodiode after the read's TX, of the charge, the worse of 12,000 e- and the full well | at most 1 | % | 1.621e-05 | 3.237e-05 | 3.768e-05 | schematic, segment extracted | met | altseg |
+| `converter_carry` | a dark row's CDS output after a bright row's conversion through a reset sampling switch, against the dark row before it | at most 1 | mV | 9.8e-07 | 3.3e-06 | 0.002994 | schematic | met | altseg |
+| `history_lag` | largest difference between reads of the same charge (0 and 12,000 e-) after dark, 12,000 e- and saturated rows, and after a full or an empty shutter | at most 1 | mV | 0.02 | 0.02 | 0.7092 | schematic, segment extracted | met | altseg |
+| `model_reset_settle` | the model's reset level error at its sample, 300 ns after CLAMP falls: the exponential tail of slew and one time constant alone, without the sink's recovery or FD's coupling | at most 1 | mV | 0.00016 | 0.005356 | 0.2112 | model | met | altseg |
+| `model_signal_settle` | the model's signal level error at its sample, 400 ns after TX falls: the exponential tail of slew and one time constant alone, without the sink's recovery or FD's coupling | at most 1 | mV | 2e-05 | 2.2e-05 | 0.002575 | model | met | altseg |
+| `model_wakeup` | the model's sink current error 100 ns after EN rises, against the held-on current, from M1's and Md's gate charges measured apart, Cf and the filter's time constant | at most 2 | % | 0.0527 | 0.0527 | 0.439 | model | met | altseg |
+| `model_wake_against_transistors` | the model's signed wake error 100 ns after EN against the transistors' own in the sink block's transient after a long off time (the sink bench's single-wake definition), in percent of the held-on current | at most 0.1 | % | 0.0018 | 0.0121 | 0.0187 | model | met | altseg |
+| `sequencer_edges` | RST, TX, SHR, SHS and EN edges from the sequencer more than 0.5 ns from the timeline, in every transient of the column bench | at most 0 |  | 0 | 0 | 0 | schematic, segment extracted | met | altseg |
+| `sequencer_edges_checked` | edges that the column bench's six transients checked: 38 in each of the two reads and 26 to 38 in each reference | at least 194 |  | 200 | 200 | 200 | schematic, segment extracted | met | altseg |
 
 ## Curves
 
 The plots are made by `tools/plot_datasheet.py` (it needs matplotlib) from the bench outputs that
 a signoff run leaves in its folder, and each names its run, bench, corners and view in its bottom
-line. The plots below are still those of the release run at 47928ff, before the review repairs;
-they are made again from the first passing CI run of the repaired column. After the CI run they are made by
+line. The plots below are from the CI run of 2f69f83 (its build/signoff/altseg folder), made by
 
 ```
 tools/plot_datasheet.py build/signoff/altseg
