@@ -34,11 +34,11 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-24 on a clean clone at commit RUNHASH (`bash
+The figures below are from the CI run of 2026-12-24 on a clean clone at commit 63b1019 (`bash
 .ci/run` with an empty HOME), whose table is `build/signoff/altseg/spec/values.csv`. In that run
 `signoff run --release` ended SIGNOFF PASS on `signoff/altseg.toml` and on `signoff/segment.toml`,
 and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's LVS fault
-were each caught. The stretch row `model_inl` is printed either way and is missed at ff_hot; it and
+were each caught. The stretch row `model_inl` is printed either way and is missed at ss_cold, ss_hot and ff_hot; it and
 the model's missing noise part are listed in `signoff/pending`. In the column benches the segment
 is extracted (capacitance only) and the other blocks are schematics; the sink and start-up benches
 hold no drawn block. The limits are the specification's, and the rows under *project rows* are the
@@ -46,61 +46,61 @@ project's own.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|
-| bright minus dark read, 12,000 e- (mV) | at least 300 | 507.6 | 491.8 | 472.7 | 522.5 | segment extracted |
-| reset level error at its sample (mV) | at most 1 | 0.08 | 0.15 | 0.12 | 0.13 | segment extracted |
-| signal level error at its sample (mV) | at most 1 | 0.06 | 0.12 | 0.37 | 0.135 | segment extracted |
+| bright minus dark read, 12,000 e- (mV) | at least 300 | 508.4 | 492.1 | 473.2 | 522.7 | segment extracted |
+| reset level error at its sample (mV) | at most 1 | 0.07 | 0.08 | 0.22 | 0.08 | segment extracted |
+| signal level error at its sample (mV) | at most 1 | 0.07 | 0.13 | 0.03 | 0.08 | segment extracted |
 | sink current error 100 ns after EN, worse of single and periodic wake (%) | at most 2 | 0.0401 | 0.2425 | 0.4171 | 0.1598 | schematic |
-| linear CDS swing in charge from the dark read, worse of dark and saturated row before (mV) | at least 600 |  | 660 |  |  | segment extracted |
-| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 379.7 | 344.9 | 375.4 | 423.8 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.5673 |  |  |  | segment extracted |
-| power per column, gross draw of every supply, array lines' share included (uW) | at most 70 | 64.98 |  |  |  | segment extracted |
+| linear CDS swing in charge from the dark read, worse of dark and saturated row before (mV) | at least 600 |  | 717.8 |  |  | segment extracted |
+| read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 381.4 | 346 | 376.3 | 424.4 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.1313 |  |  |  | segment extracted |
+| power per column, gross draw of every supply, array lines' share included (uW) | at most 70 | 64.78 |  |  |  | segment extracted |
 | disabled sink current (nA) | at most 10 |  |  |  | 0.4359 | schematic |
 | wrong states at start-up, every supply order (count) | 0 | 0 | 0 | 0 | 0 | schematic |
-| model settling time against the transistors (%) | at most 15 | 8.94 | 10.05 | 10.74 | 19.38 | model |
+| model settling time against the transistors (%) | at most 15 | 8.87 | 9.49 | 10.17 | 9.87 | model |
 | sequencer bench failures | 0 | 0 |  |  |  | RTL |
 | unknown outputs after reset | 0 | 0 |  |  |  | RTL |
 | routing violations after the flow | 0 | 0 |  |  |  | routed sequencer |
-| worst slack, slow and fast with 5% derate (ns) | at least 0 | 0.1196 |  |  |  | routed sequencer |
-| input-referred noise (e- rms, stretch) | at most 20 | 9.763 | 9.197 | 10.66 | 9.891 | segment extracted |
-| model INL over a 64-step ramp, 0 to the 16,100 e- full well (%, stretch) | at most 0.5 | 0.4813 | 0.4129 | 1.743 | 1.051 | model |
+| worst slack, slow and fast with 5% derate (ns) | at least 0 | 0.1304 |  |  |  | routed sequencer |
+| input-referred noise (e- rms, stretch) | at most 20 | 9.048 | 8.407 | 9.535 | 9.901 | segment extracted |
+| model INL over a 64-step ramp, 0 to the 17,600 e- full well (%, stretch) | at most 0.5 | 0.3236 | 0.5025 | 1.228 | 0.8509 | model |
 | *project rows* | | | | | | |
-| electrons left in the photodiode after TX, of the charge (%) | at most 1 | not measured |  |  |  | segment extracted |
-| lag: same charge after other histories (mV) | at most 1 | 30.39 | 28.43 | 32.29 | 0.05011 | segment extracted |
-| CDS step on which signal settling is judged (mV) | at least 600 | 735.7 | 733.1 | 694.8 | 738.3 | segment extracted |
-| TX starts after SHR opens, worse of near and far column (ns) | at least 0 | 18.27 | 17.28 | 12.31 | 19.23 | segment extracted |
-| EN starts to fall after SHS opens, worse of near and far column (ns) | at least 0 | 9.83 | 9 | 4.84 | 10.63 | segment extracted |
+| electrons left in the photodiode after TX, of the charge (%) | at most 1 | 3.237e-05 | 3.768e-05 | 3.162e-05 | 1.621e-05 | segment extracted |
+| lag: same charge after other histories (mV) | at most 1 | 0.02 | 0.5145 | 0.7092 | 0.02 | segment extracted |
+| CDS step on which signal settling is judged (mV) | at least 600 | 736.5 | 734.1 | 698.9 | 738.6 | segment extracted |
+| TX starts after SHR opens, worse of near and far column (ns) | at least 0 | 18.15 | 17.15 | 12.15 | 19.15 | segment extracted |
+| EN starts to fall after SHS opens, worse of near and far column (ns) | at least 0 | 9.83 | 9 | 4.84 | 10.62 | segment extracted |
 | sequencer edges off the timeline, six transients (count) | 0 | 0 | 0 | 0 | 0 | segment extracted |
 | sequencer edges checked, six transients (count) | at least 194 | 200 | 200 | 200 | 200 | segment extracted |
-| noise operating point against the transient (mV) | at most 10 | 5.65 | 5.153 | 5.612 | 6.624 | segment extracted |
-| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 32.28 | 32.27 |  | 32.22 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 0.09644 |  | 0.1996 | segment extracted |
-| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 8.989 |  |  |  | segment extracted |
-| conventional over segmented settling time (stretch) | at least 1.5 | 2.278 | 1.602 | 1.781 | 2.408 | segment extracted |
-| dark read after a bright row's conversion through a reset sampler (mV) | at most 1 | 3.3e-06 | 9.8e-07 | 1.008e-05 | 0.002994 | segment extracted |
-| model's reset level error at its sample, tail alone (mV) | at most 1 | 0.005353 | 0.01422 | 0.2118 | 0.000122 | model |
-| model's signal level error at its sample, tail alone (mV) | at most 1 | 2e-05 | 3.1e-05 | 0.002189 | 1.9e-05 | model |
+| noise operating point against the transient (mV) | at most 10 | 5.585 | 5.101 | 5.553 | 6.626 | segment extracted |
+| TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 32.1 | 32.31 |  | 31.9 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 1.046 |  | 0.2048 | segment extracted |
+| CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 10.44 |  |  |  | segment extracted |
+| conventional over segmented settling time (stretch) | at least 1.5 | 2.293 | 1.592 | 1.777 | 2.418 | segment extracted |
+| dark read after a bright row's conversion through a reset sampler (mV) | at most 1 | 3.3e-06 | 9.8e-07 | 1.008e-05 | 0.002994 | schematic |
+| model's reset level error at its sample, tail alone (mV) | at most 1 | 0.005356 | 0.01443 | 0.2112 | 0.00016 | model |
+| model's signal level error at its sample, tail alone (mV) | at most 1 | 2.2e-05 | 4.8e-05 | 0.002575 | 2e-05 | model |
 | model's sink current error 100 ns after EN (%) | at most 2 | 0.0527 | 0.265 | 0.439 | 0.1572 | model |
 | model's wake against the transistors' (percentage points) | at most 0.1 | 0.0121 | 0.0018 | 0.0029 | 0.0187 | model |
-| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | not run |  |  |  | segment extracted |
+| drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | 39.46 | 35.47 |  | 44.68 | segment extracted |
 
 The mismatch runs draw each device's threshold shift as a delvto per instance, which is how the
 kit's combined models carry the mismatch of nfet_g5v0d10v5 and the native device. Their subcircuits
 there hold no per-instance draw of voff or nfactor, and the one of toxe is commented out. The extracted pixel devices use the same
 subcircuits. The offset bench prints the draw of the two CDS switches, and the spread of their
-difference over the 30 samples (8.8 mV at tt, 8.2 mV expected) shows that the run moves them.
+difference over the 30 samples (10.4 mV at tt, 8.2 mV expected) shows that the run moves them.
 
-The dark read sits DARKMV mV above zero at tt (row 32 of the column bench). The bench's photodiode
+The dark read sits 29.0 mV above zero at tt (row 32 of the column bench). The bench's photodiode
 holds no charge above its 1.5 V pinning level and an emptied one gives no electrons, so at 0 e- FD
 moves by TX's own feedthrough and by the pedestal that the shutter leaves on TX's photodiode side:
 the shutter ends that node a little below the level that a read's 80 ns TX at 3.0 V brings it to,
 so each read carries a few hundred electrons from it to FD (the transfer bench's 0 e- case, FD
-ZEROMV mV across TX at tt). It is the same in every row, and the CDS output's range is counted
+-36.7 mV across TX at tt). It is the same in every row, and the CDS output's range is counted
 from the dark read. Row 30, whose pixel was read in every warm-up row and never shuttered, reads
-ROW30MV mV. The column bench also prints FD's reset level in each of its three rows, the
+1.4 mV. The column bench also prints FD's reset level in each of its three rows, the
 bus level after the reset at the far and the near end, the electrons left in each read's
 photodiode after TX, and the step on which signal settling is judged. The waveform of rows 30 to
 32 at tt is in `doc/column_rows.png`, made by `tools/plot_column.py` from the column deck of the
-CI run named above (RUNHASH), driven by the sequencer.
+CI run named above (63b1019), driven by the sequencer.
 
 ![column rows 30 to 32 at tt](doc/column_rows.png)
 
@@ -117,13 +117,13 @@ under Results, on this project's machine (8 cores), unless the line names anothe
 
 | quantity | budget | limit | measured |
 |---|---|---|---|
-| power at tt, every supply's gross draw | 60 uW | 70 uW | POWERUW uW (tt) |
-| signal settling to 1 mV at ss_hot | 250 ns | 400 ns | SETTLENS ns (compare bench, segmented column) |
-| swing in charge at ss_cold | 700 mV | 600 mV | SWINGMV mV |
-| read noise, worst corner | 500 uV | 700 uV | NOISEUV uV (ff_hot) |
-| column offset, sigma | 1 mV | 3 mV | FPNTEXT |
-| lag, every corner | 0.5 mV | 1 mV | LAGTEXT |
-| CI on 8 cores | 30 min, 200 CPU-min | 120 min | CIMIN min and CICPU CPU-min for both configurations and the tests, over the aims |
+| power at tt, every supply's gross draw | 60 uW | 70 uW | 64.8 uW (tt) |
+| signal settling to 1 mV at ss_hot | 250 ns | 400 ns | 188 ns (compare bench, segmented column) |
+| swing in charge at ss_cold | 700 mV | 600 mV | 718 mV |
+| read noise, worst corner | 500 uV | 700 uV | 424 uV (ff_hot) |
+| column offset, sigma | 1 mV | 3 mV | 0.13 mV at tt, 1.05 and 0.20 mV at ss_cold and ff_hot |
+| lag, every corner | 0.5 mV | 1 mV | 0.02, 0.51, 0.71 and 0.02 mV at tt, ss_cold, ss_hot and ff_hot |
+| CI on 8 cores | 30 min, 200 CPU-min | 120 min | 52 min and 343 CPU-min for both configurations and the tests, over the aims |
 
 ## Supplies and power sequence
 
@@ -236,13 +236,13 @@ it should contain against the timeline (`edge_errors`, `edges_checked`).
 the fast view at 1.95 V and -40 C, both beyond the logic supply's 1.71 to 1.89 V and the
 temperature range, because the kit has no views at their ends, and with a 5% derate.
 
-| figure (CI run at RUNHASH) | value |
+| figure (CI run at 63b1019) | value |
 |---|---|
 | routing violations | 0 |
-| worst setup slack (ns) | SETUPNS |
-| worst hold or removal slack (ns) | HOLDNS |
-| area, tap cells included (um2) | AREAUM2 |
-| cells, fill excluded | CELLCOUNT |
+| worst setup slack (ns) | 3.36 |
+| worst hold or removal slack (ns) | 0.13 |
+| area, tap cells included (um2) | 2885 |
+| cells, fill excluded | 386 |
 
 ## Model
 
@@ -282,9 +282,11 @@ The INL ramp runs from 0 to the full well (17,600 e-, the swing's 10% gain point
 be held at 0.5% at every corner (design review, R34), so the stretch row `model_inl` stays listed
 in `signoff/pending` with its figures.
 
-| figure (CI run at RUNHASH) | tt | ss_cold | ss_hot | ff_hot |
+| figure (CI run at 63b1019) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-MODELTABLE
+| settle_error_pct, worse of reset and signal (%) | 8.87 | 9.49 | 10.17 | 9.87 |
+| model's read noise (uV rms) | 356.4 | 312.9 | 337.9 | 404.5 |
+| model's INL, 0 to the 17,600 e- full well (%) | 0.32 | 0.50 | 1.23 | 0.85 |
 
 ## Running it
 
@@ -302,7 +304,7 @@ pinned Python packages of `requirements.txt` in `build/venv` (`make venv`):
 
 ```
 make column      # builds the tables, the layout and the logic, reads the column at typical (about
-                 # 20 minutes) and prints the read, the settle errors and the power as a table
+                 # 35 minutes) and prints the read, the settle errors and the power as a table
 make test        # the project's own tests (pytest)
 make layout      # draws the segment into build/gds/segment.gds
 make logic       # builds the sequencer and decoder for the column bench's d_cosim (Verilator)
@@ -310,9 +312,9 @@ make logic       # builds the sequencer and decoder for the column bench's d_cos
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages with `make venv`, builds the
 tables and the layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
-`make test`. In the run named under Results it took CIMIN minutes on 8 cores and CICPU CPU-minutes,
+`make test`. In the run named under Results it took 52 minutes on 8 cores and 343 CPU-minutes,
 above the project's aims of 30 minutes and about 200 CPU-minutes; on 2 cores it would take about
-CI2 minutes. Most of it goes to the column bench (six 27 us
+170 minutes. Most of it goes to the column bench (six 27 us
 transients a corner, now with full row lines and column-phase lines), the 90 offset samples and
 the history bench at reltol 1e-5.
 

@@ -466,7 +466,7 @@ the supply returns couples it below TX's channel, from where it climbs for about
 80 ns TX at the same 3.0 V passes that level, so the read takes a small fixed pedestal and never
 leaves charge on the photodiode side. Lag read 0.02 mV at tt, 0.51 mV at ss_cold, 0.71 mV at
 ss_hot and 0.02 mV at ff_hot, the dark read 34.2 and 28.5 mV at tt and ss_cold (against 4.7 and
-2.8 mV before), and the model's INL 0.38% at tt and 0.33% at
+2.8 mV before), and the model's INL over 0 to 16,100 e- 0.38% at tt and 0.33% at
 ss_cold (`signoff sim` of history and model on the working tree). The history bench now names
 lag_mv as printed, because signoff took 0.02 mV against a 1 mV limit for a unit error.
 
