@@ -61,8 +61,8 @@ Vclk_gate clk_gate 0 pwl(0 1 {tpause} 1 {tpause+0.1n} 0 {tpause+1u} 0 {tpause+1u
 Bclk clk 0 v=v(clk_free)*v(clk_gate)
 
 * Reset is released 5 ns before t30, so the edge at t30 begins row 30, which is read dark; rows 31
-* and 32 are judged. The exposure is one row, so each judged row is shuttered at the end of the
-* row before it.
+* and 32 are judged. The exposure is one row, so each judged row is shuttered inside the hard
+* reset at the start of the row before it.
 Vrst_n rst_n 0 pwl(0 0 {t30-5n} 0 {t30-4.9n} {vdd_logic})
 Vhi logic_hi 0 {vdd_logic}
 
@@ -126,8 +126,8 @@ Xd_clamp in_clamp l_clamp vddl 0 driver18
 * sequencer's TX boost phase and drives the line at 4.5 V while it is high (only in a shutter) and
 * at 3.0 V otherwise
 Xd_txb in_txb l_txb vlinel 0 driver18
-* TX's level shifter is no longer starved: the full line's RC sets its edge, and SHR falls three
-* clocks before TX rises (row timeline), so the order no longer rests on a slow TX edge.
+* TX's row driver is not starved here: the full line's RC sets its edge, and SHR falls three clocks
+* before TX rises (row timeline), so the order does not rest on a slow TX edge.
 Xl_rst30 l_rst30 h_rst30 nc_rst30 vlinel vrsth 0 level_shifter
 Xl_rst31 l_rst31 h_rst31 nc_rst31 vlinel vrsth 0 level_shifter
 Xl_rst32 l_rst32 h_rst32 nc_rst32 vlinel vrsth 0 level_shifter

@@ -25,16 +25,19 @@ Xw A B wire_m3 w=0.34 l=7 cnom={cnom}
 * gates of the TX row driver: the select NAND at 1.8 V, and the gate drive in the 4.5 V domain on
 * thick-oxide devices, L 0.5 as in the line drivers
 .subckt nand18 OUT A B VDDL VSS
+* W 0.84 a series NMOS: the pair pulls down like driver18's 0.42 um first stage; PMOS as driver18's
 Xna OUT A mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpa OUT A VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xpb OUT B VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends nand18
 .subckt inv45 OUT IN VDD VSS params: wn=0.42 wp=0.84
+* widths from tx_driver, a quarter of the output device that it drives
 Xn OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xp OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends inv45
 .subckt nand45 OUT A B VDD VSS params: wn=0.84 wp=0.84
+* widths from tx_driver: each series NMOS twice an inverter's, so the pair pulls down as one
 Xna OUT A mid VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xnb mid B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xpa OUT A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -52,12 +55,14 @@ Xpb OUT B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*
 * failures). At 4.5 V TX is on hard and ties the photodiode side to FD, which RST takes down with the
 * pixel supply, whatever it held. The step to 3.0 V comes a clock before the pixel supply rises, and
 * it couples the photodiode side down with it, so the side starts below TX's channel; as FD returns
-* it climbs toward the channel for about 20 ns, and a read's longer TX at the same 3.0 V always
-* passes that level: no lag, and no charge held back from a read. Holding 4.5 V to the end of the
+* it climbs toward the channel for about 20 ns, and a read's longer TX at the same 3.0 V passes that
+* level, so a read takes a small fixed pedestal (29 mV dark read at tt in the column bench) and no
+* lag. At ss_cold the pedestal follows TX's mismatch (column offset 1.05 mV, Design failures). Holding 4.5 V to the end of the
 * shutter left the photodiode side above a read's channel where FD came back before TX stepped
 * down, so the first 900 e- of a read stayed there (model bench, tt).
-* The step from 4.5 to 3.0 V returns the line's charge over 1.5 V to VTXH (3.3 pC a row for 1,024
-* columns), less than a read's TX draws from it, so VTXH still sources on average.
+* The step from 4.5 to 3.0 V returns the line's charge over 1.5 V to VTXH (about 3.3 pC a row on
+* the line's 2.2 pF for 1,024 columns), less than a read's TX draws from it, so VTXH still sources
+* on average.
 * Two level shifters take TX (hn) and TX with the boost phase (hb, and its complement hbb) into the
 * 4.5 V domain. The pull-down is on while hn is low; while hn is high exactly one pull-up is on,
 * chosen by hb, so the two rails never meet through the output in any state of the shifters. Both
@@ -67,11 +72,14 @@ Xpb OUT B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*
 * the full row line; the gate drive is a quarter of the output stage, as in the line drivers.
 .subckt tx_driver IN BOOST OUT VDDL VTXH VRSTH VSS params: wn=0.84 wp=0.42 lp=10
 Xg_sel boostn IN BOOST VDDL VSS nand18
+* the cell's own output stage: it drives only gate-drive inputs here
 Xl_on IN hn nc_n VDDL VRSTH VSS level_shifter
 Xl_boost boostn hbb hb VDDL VRSTH VSS level_shifter
+* gate drive a quarter of the output device (series NMOS doubled), never under the kit's minimum
 Xi_n gn hn VRSTH VSS inv45 wn={max(wn/4, 0.42)} wp={max(wp/4, 0.84)}
 Xg_b gb hn hb VRSTH VSS nand45 wn={max(wn/2, 0.84)} wp={max(wp/4, 0.84)}
 Xg_p gp hn hbb VRSTH VSS nand45 wn={max(wn/2, 0.84)} wp={max(wp/4, 0.84)}
+* output stage: both pull-ups alike, so the 4.5 V and the 3.0 V edges have one strength; n-wells on VRSTH
 Xpb OUT gb VRSTH VRSTH sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xpp OUT gp VTXH VRSTH sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xn OUT gn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}

@@ -113,7 +113,8 @@ built yet is listed in `signoff/pending`, which CI prints.
 ## Budgets
 
 The plan's budgets against what was measured. Every measured figure is from the CI run named
-under Results, on this project's machine (8 cores), unless the line names another run.
+under Results, on this project's machine (8 cores), with the segment extracted and the other
+blocks as schematics.
 
 | quantity | budget | limit | measured |
 |---|---|---|---|
@@ -225,12 +226,14 @@ pitch-matched row drivers, so the flow takes the sequencer alone.
 
 The column bench runs both through d_cosim as a Verilator library (`make logic`), because Icarus
 under d_cosim runs only once per ngspice process and the deck runs six transients (R14). The
-sequencer starts at row 30 with an exposure of one row, so each judged row is shuttered at the
-end of the row before it. Rows 24 to 29 read pixel 30 from pulse trains in series with the
+sequencer starts at row 30 with an exposure of one row, so each judged row is shuttered inside
+the hard reset at the start of the row before it. Rows 24 to 29 read pixel 30 from pulse trains in series with the
 sequencer's lines, which stay low while it is held in reset, so the sink wakes in every row before
-the judged ones. The bench clock is a NAND ring in XSPICE logic, and the reference runs stop it for
-1 us just before their sample edge. Every transient checks the RST, TX, SHR, SHS and EN edges that
-it should contain against the timeline (`edge_errors`, `edges_checked`).
+the judged ones. The bench clock is a pulse source taken into the logic through a bridge, and the
+reference runs stop it for 1 us just before their sample edge. Every transient checks the RST, TX,
+SHR, SHS and EN edges that it should contain against the timeline (`edge_errors`,
+`edges_checked`). The TX boost phase and TX's step from 4.5 to 3.0 V are not among the checked
+edges; the sequencer bench checks the phase against its reference model.
 
 `flow/run.sh` runs the stock OpenROAD flow on sky130hd with the slow view at 1.60 V and 100 C and
 the fast view at 1.95 V and -40 C, both beyond the logic supply's 1.71 to 1.89 V and the
@@ -324,7 +327,8 @@ uncertainty of each figure (design review, R23). It was run on the model branch 
 repairs were merged (column and history at tt at 53a6878, swing at ss_cold at 4fd9ae8), not on the
 commit of the results above: the 12,000 e- read moved 1.0 mV, the settling step 1.6 mV, lag
 0.05 mV, and the swing 28.4 mV (4%), the swing's search being the most sensitive to the time step.
-Compare, noise, offset and sink had no tighter run.
+Compare, noise, offset and sink had no tighter run, and no bench has had one since the shutter's
+TX boost, so the lag of 0.71 mV at ss_hot (1 mV asked) has no measured numerical uncertainty.
 One bench at one corner is `make bench BENCH=noise CORNER=ss_hot`. `make crossings` runs the
 sink, start-up and offset benches at the supply, temperature and passive crossings beyond the
 lock's corners, outside CI; its figures are in `doc/crossings.md`.

@@ -211,7 +211,8 @@ with slow and fast corners and a 5% derate.
 
 The photodiode model holds no charge above its 1.5 V pinning level and empties completely through
 TX; the figures below count every output from the dark read of the same pixel. They are from the
-CI run of 63b1019 on a clean clone (`bash .ci/run`, SIGNOFF PASS on both configurations).
+CI run of 63b1019 on a clean clone (`bash .ci/run`, SIGNOFF PASS on both configurations), with
+the segment extracted and the other blocks as schematics.
 
 | figure | value | corner, bench |
 |---|---|---|
@@ -237,7 +238,7 @@ pedestal follows TX's threshold (column offset 1.05 mV at ss_cold against the ro
 
 Each supply of the column bench comes through one column's share of a supply network: the
 array's series resistance times 1,024 and its decoupling over 1,024. The figures are from the
-column bench at tt in the CI run of 63b1019.
+column bench at tt in the CI run of 63b1019 (segment extracted, other blocks schematic).
 
 | supply | network for the array | per column at tt (column bench) |
 |---|---|---|

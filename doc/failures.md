@@ -512,7 +512,9 @@ the warm-up rows' pulse trains: in doc/column_rows.png of the CI run of ab6bf7f,
 at 0 V until row 30, and row 30 read 155 mV dark. Found by reading the warm-up's nodes in a scratch
 copy of that run's deck cut at 18.7 us (in_shr and the driver at 1.8 V, the shifter's output at
 3 mV, SHR at 0 V); renaming the shifter's output alone gave SHR at 3.3 V there. The nodes between
-the level shifters and the line drivers are now `h_*`.
+the level shifters and the line drivers are now `h_*`. The judged rows' figures moved little once
+mended (TX after SHR 18.27 against 18.15 ns, power 64.98 against 64.78 uW at tt, CI runs of ab6bf7f
+and 63b1019), but only the second run's lines follow every row.
 
 
 ## Noise bench named TX's old level shifter
