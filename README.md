@@ -38,7 +38,8 @@ The figures below are from the CI run of 2026-12-24 on a clean clone at commit 6
 .ci/run` with an empty HOME), whose table is `build/signoff/altseg/spec/values.csv`. In that run
 `signoff run --release` ended SIGNOFF PASS on `signoff/altseg.toml` and on `signoff/segment.toml`,
 and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's LVS fault
-were each caught. The stretch row `model_inl` is printed either way and is missed at ss_cold, ss_hot and ff_hot; it and
+were each caught. A second CI run, at 09e14cd, whose changes are comments and documents only,
+ended SIGNOFF PASS with the same table (47 minutes, 310 CPU-minutes). The stretch row `model_inl` is printed either way and is missed at ss_cold, ss_hot and ff_hot; it and
 the model's missing noise part are listed in `signoff/pending`. In the column benches the segment
 is extracted (capacitance only) and the other blocks are schematics; the sink and start-up benches
 hold no drawn block. The limits are the specification's, and the rows under *project rows* are the
