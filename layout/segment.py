@@ -59,6 +59,9 @@ COLUMN_WIDTH = {"LBUS": 0.26, "VSS": 0.28, "VDD": 0.26, "GBUS": 0.3}
 # photodiode area, free of devices and wires
 PHOTODIODE = (0.0, 0.0, 4.6, 3.3)
 
+# the tile's three columns, left to right
+COLUMNS = ("LEFT", "MIDDLE", "RIGHT")
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -239,10 +242,30 @@ def photodiode_is_free(pixel):
     return not gdstk.boolean(area, shapes + above + below, "and")
 
 
+def draw_tile(segment):
+    """Three segments side by side at the pixel pitch, translation only, each column's nets labelled apart."""
+    tile = gdstk.Cell("segment_tile")
+    for column, suffix in enumerate(COLUMNS):
+        x = column * PITCH
+        tile.add(gdstk.Reference(segment, (x, 0)))
+        for name in ("GBUS", "VDD"):
+            tile.add(gdstk.Label(f"{name}_{suffix}", (x + COLUMN_X[name], 0.5), layer=LABELS["met2"][0], texttype=LABELS["met2"][1]))
+
+    # row lines and VSS run through every column
+    for index in range(PIXELS):
+        for name in ("TX", "RST", "SEL"):
+            tile.add(gdstk.Label(f"{name}{index}", (0.5, index * PITCH + ROW[name]), layer=LABELS["met3"][0], texttype=LABELS["met3"][1]))
+    tile.add(gdstk.Label("SEG", (0.5, ROW["SWG"]), layer=LABELS["met3"][0], texttype=LABELS["met3"][1]))
+    tile.add(gdstk.Label("VSS", (COLUMN_X["VSS"], 0.5), layer=LABELS["met2"][0], texttype=LABELS["met2"][1]))
+    return tile
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/segment.gds")
-    out = Path(parser.parse_args().out)
+    parser.add_argument("--tile", default="build/gds/segment_tile.gds", help="three abutted segments, for DRC between columns")
+    args = parser.parse_args()
+    out, tile_out = Path(args.out), Path(args.tile)
 
     library = gdstk.Library("altseg", unit=1e-6, precision=1e-9)
     pixel, columns, pd_port = draw_pixel()
@@ -277,6 +300,14 @@ def main():
     library.write_gds(out)
     (x0, y0), (x1, y1) = segment.bounding_box()
     print(f"wrote {out}: segment {x1 - x0:g} x {y1 - y0:g} um from ({x0:g}, {y0:g})")
+
+    tile = draw_tile(segment)
+    tile_library = gdstk.Library("altseg", unit=1e-6, precision=1e-9)
+    tile_library.add(tile, *tile.dependencies(True))
+    tile_out.parent.mkdir(parents=True, exist_ok=True)
+    tile_library.write_gds(tile_out)
+    (x0, y0), (x1, y1) = tile.bounding_box()
+    print(f"wrote {tile_out}: {len(COLUMNS)} columns, {x1 - x0:g} x {y1 - y0:g} um from ({x0:g}, {y0:g})")
 
 
 if __name__ == "__main__":
