@@ -144,9 +144,11 @@ def draw_pixel():
     box(pixel, "poly", x_sw, ROW["SWG"] - 0.135, x_swb, Y0 + SW_W + 0.13)
 
     # implants: thick oxide over the whole pixel, native reset under LVTN
+    # nsdm and hvntm run across the whole pitch and merge with the next column's. The chain starts
+    # 0.26 from the left edge, too close for their enclosures to keep half of the 0.38 and 0.7 spacing.
     box(pixel, "hvi", 0, 0, PITCH, PITCH)
-    box(pixel, "nsdm", x_start - 0.125, Y0 - 0.125, x_sw_end + 0.125, Y0 + SEL_W + 0.125)
-    box(pixel, "hvntm", x_start - 0.185, Y0 - 0.185, x_sw_end + 0.185, Y0 + SEL_W + 0.185)
+    box(pixel, "nsdm", 0, Y0 - 0.125, PITCH, Y0 + SEL_W + 0.125)
+    box(pixel, "hvntm", 0, Y0 - 0.185, PITCH, Y0 + SEL_W + 0.185)
     box(pixel, "lvtn", x_rst - 0.18, Y0 - 0.18, x_vdd + 0.18, Y0 + RST_W + 0.18)
 
     # source and drain contacts
