@@ -231,8 +231,8 @@ Review of the built column
 --------------------------
 
 The release was then read as at a design review, and the plan was read again after its rewrite.
-The cases continue the numbering (R17 to R36). R31 and R32 belong to the drawn column bottom and
-are covered with it. Figures in the last column are from the CI run named in the README's
+The cases continue the numbering (R17 to R36). R32 and the column bottom's part of R31 belong to
+the drawn column bottom and are covered with it. Figures in the last column are from the CI run named in the README's
 results unless the entry names another run.
 
 .. list-table::
@@ -340,6 +340,11 @@ results unless the entry names another run.
      - minor
      - Every plot names its run by commit, configuration, bench and corner.
      - the plots in ``doc/``
+   * - R31
+     - Three segments abutted at 7 um gave 64 hvntm.2 errors (0.44 against 0.7 um).
+     - serious
+     - The pixel's nsdm and hvntm run across the whole pitch and merge with the neighbours'.
+     - DRC of ``segment_tile`` in ``signoff/segment.toml``; fault ``hvntm_inside_edge``
    * - R36
      - The plan's budget table disagreed with itself and with the README.
      - minor

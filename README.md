@@ -163,9 +163,20 @@ at 7 um pitch by translation alone, and writes `build/gds/segment.gds`. The seco
 alike in every pixel. Pixel 0 wires it from LBUS to GBUS under SEG, and pixels 1 to 31 tie its
 terminals to VSS in metal. GBUS and VPIX run up the column on met2, the row lines cross each pixel
 on met3, and every pixel has its substrate tap. The photodiode's area (4.6 by 3.3 um) is kept free
-of devices and wires and marked, which gives a fill factor of 31% (printed by `make layout`). `signoff/segment.toml` runs
-DRC in KLayout and Magic, LVS against `cells/segment.spice`, and extraction of capacitance, and
-judges the drop across SEL and SEG at 12 uA on the extracted segment at tt and two extremes. The
+of devices and wires and marked, which gives a fill factor of 31% (printed by `make layout`).
+
+A sensor places these columns side by side, so each implant and marker of the pixel either reaches
+the cell's edge, where it merges with the next column's, or stays at least half its spacing rule
+inside it. The thick-oxide marker (hvi) covers the whole pixel, and the n+ and tip implants (nsdm,
+hvntm) run across the whole pitch over the device chain, because the chain starts 0.26 um from the
+left edge. The native implant (lvtn) and the tap's p+ implant lie more than 1 um inside. `make
+layout` therefore also writes `build/gds/segment_tile.gds`, three copies of the segment placed
+side by side at the pitch by translation alone. The tile's row lines, SEG and VSS run through all
+three columns, and each column's GBUS and VDD are labelled apart (`cells/segment_tile.spice`).
+
+`signoff/segment.toml` runs DRC in KLayout and Magic on the segment and on the tile, LVS of both
+against their schematics, and extraction of capacitance, and judges the drop across SEL and SEG at
+12 uA on the extracted segment at tt and two extremes. The
 photodiode itself is not drawn: the transfer gate's source is a contacted diffusion that carries
 the PD label, so the extracted PD node has a 0.29 um2 junction that a pinned photodiode would not
 have.
@@ -354,13 +365,15 @@ lock's corners, outside CI; its figures are in `doc/crossings.md`.
 | flow | `benches/flow.py` | the stock OpenROAD flow on the sequencer by `flow/run.sh`, slow and fast corners with a 5% derate; `route_violations`, `worst_slack_ns`, `area_um2`, `cell_count` |
 
 The measurements the project writes itself are `benches/settle_time.py`, `benches/noise_post.py`
-and the search in `benches/swing.py`, each with tests in `tests/`. Four planted faults are run by
+and the search in `benches/swing.py`, each with tests in `tests/`. Five planted faults are run by
 `signoff run`: `tests/faults/wake_cancel_on_en.patch` (the sink's wake-charge cancel device with
 its terminals on EN instead of ENB, caught by `sink_wakeup`),
 `tests/faults/sink_mirror_long.patch` (the sink's output mirror lengthened to L 4u without its
 diode, so the sink gives about a quarter of its current, caught by the model's
 `model_reset_settle`), `tests/faults/shs_falls_with_en.patch` (SHS held one clock longer, so it
-falls with EN, caught by `sequencer_bench`) and `tests/faults/dummy_switch_to_gbus.patch` (one
-dummy switch tied to GBUS in the layout, refused by LVS). The design review of the plan and the cases
+falls with EN, caught by `sequencer_bench`), `tests/faults/dummy_switch_to_gbus.patch` (one
+dummy switch tied to GBUS in the layout, refused by LVS) and `tests/faults/hvntm_inside_edge.patch`
+(the pixel's tip implant drawn 0.185 um around the device chain instead of across the pitch, clean
+in the segment alone and refused by DRC of the tile as hvntm.2). The design review of the plan and the cases
 found since are in `doc/design_review.rst`, and the design failures met on the way are in
 `doc/failures.md`.

@@ -13,7 +13,7 @@ signal levels to the column ADC as OUTR and OUTS.
 Every block is a transistor-level SPICE subcircuit on the kit's 5 V devices (nfet_g5v0d10v5,
 pfet_g5v0d10v5 and the native nfet_05v0_nvt) with cap_mim_m3_1 capacitors. Only the input stages
 of the level shifters use 1.8 V devices. The 32-pixel segment is drawn, and it is clean in DRC and
-LVS. The blocks below the array (sink, CDS, ADC load, reset-drain driver and bus clamp) are not
+LVS alone and with three columns side by side at the pitch. The blocks below the array (sink, CDS, ADC load, reset-drain driver and bus clamp) are not
 drawn yet, and their strip of 7 um by about 465 um is an estimate from the netlists.
 
 ## Block diagram
@@ -360,7 +360,8 @@ the worse of this single wake and of 36 rows back to back, and the plot shows th
 
 The segment holds 32 pixels placed at 7 um pitch by translation alone. Pixel 0 wires its second
 switch from the local bus to the global bus under SEG, and pixels 1 to 31 tie that switch's
-terminals to VSS. The picture is made by `tools/plot_layout.py` from the GDS that `make layout`
-writes.
+terminals to VSS. The pixel's n+ and tip implants run across the whole pitch and merge with the
+neighbouring columns', so columns abut at 7 um without a gap. The picture is made by
+`tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ![the drawn segment](segment_layout.png)

@@ -529,3 +529,16 @@ of `signoff/altseg.toml` was met in that run, lag at 0.02, 0.51, 0.71 and 0.02 m
 offset at ss_cold (a project row, at most 3 mV) rose from 0.10 to 1.05 mV in it: the dark read's
 pedestal from the shutter's photodiode side moves with mismatch at ss_cold (26.4 to 30.4 mV over
 the 30 samples, against 33.8 to 34.3 mV at tt). This is not mended; it is left within the row.
+
+## Segment not clean beside its neighbour columns
+
+The drawn segment was clean in DRC alone, but three copies abutted at the 7 um pitch gave 64
+hvntm.2 errors in the kit's KLayout deck (two at each pixel, 0.44 um against 0.7 um), and no
+sign-off saw it because `signoff/segment.toml` judged one segment. The pixel's hvntm box, 0.185 um
+around the device chain, stopped 0.075 um inside the left edge and 0.365 um inside the right; nsdm
+kept 0.135 um at the left, less than half of its 0.38 um spacing. Magic showed nothing, because it
+grows and bridges its own hvntm. The tile of three segments is now a cell of
+`signoff/segment.toml`, and it failed as above on the old layout (`signoff run
+signoff/segment.toml --only drc,lvs,pex` at eca2949). nsdm and hvntm now run as bands across the
+whole pitch, which merge with the next column's. The extracted netlists of the segment and the
+tile were the same before and after, comment lines aside, so the benches simulate the same netlist.
