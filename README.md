@@ -150,11 +150,15 @@ Either of VDD and VDDL may come up first, with ramps from 100 ns to 100 us, and 
 VTXH come up with the first of them or after both. The 1.8 V inputs must sit at their idle levels
 (all low) until every supply is up. With VDD up and VLOW still down, each column's reset drain
 feeds VLOW from VPIX through its native pull-down (the start-up bench prints `vlow_backfeed_ua`),
-so VLOW's regulator must hold it at 0 V until its ramp, or VLOW must come up with VDD or before
-it. Once every supply is up, every level-shifter output follows its input and the sink is off, or
-on within 2% of its held-on current when EN is high. The `startup` bench runs both orders of VDD
-and VDDL, each with VLOW, VRSTH and VTXH first and last and with both ramps, and counts every state
-that is not as intended (the specification's row `startup`).
+so VLOW's regulator must hold it at 0 V until its ramp, or VLOW must come up with VDD or before it.
+Once every supply is up, every level-shifter output follows its input and the sink is off, or on
+within 2% of its held-on current when EN is high. The sink's mirror gate charges from 0 V through
+its filter (1.0 Mohm and 1.79 pF) after power-up, so the first row (the release of the sequencer's
+reset) must come at least 20 us after the last supply is up, as in the startup bench. A row started
+sooner is read with the sink's current still low, and its CDS levels are not settled to 1 mV. The
+`startup` bench runs both orders of VDD and VDDL, each with VLOW, VRSTH and VTXH first and last and
+with both ramps, and counts every state that is not as intended (the specification's row
+`startup`).
 
 ## Drawn segment
 

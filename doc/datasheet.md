@@ -159,12 +159,17 @@ The converter must take OUTR and OUTS together between 880 ns, when SHS opens, a
 Either of VDD and VDDL may come up first, with ramps from 100 ns to 100 us, and VLOW, VRSTH and
 VTXH come up with the first of them or after both. The 1.8 V inputs must stay low until every
 supply is up. With VDD first, every level-shifter output stays low while VDDL is still down. With
-VDD up and VLOW still down, each column's reset drain feeds VLOW from VPIX through its native
-pull-down, so VLOW's regulator must hold it at 0 V until its ramp or come up with VDD. Once every
-supply is up, every level-shifter output follows its input, and the sink is off, or within 2% of
-its held-on current when EN is high. The `startup` bench runs both orders of VDD and VDDL, each
-with VLOW, VRSTH and VTXH first and last, with both ramps at every corner, and counts every state
-that is not as intended (the specification's row `startup`).
+VDD up and VLOW still down, each column's reset drain feeds VLOW from VPIX through its native pull-
+down, so VLOW's regulator must hold it at 0 V until its ramp or come up with VDD. Once every supply
+is up, every level-shifter output follows its input, and the sink is off, or within 2% of its held-
+on current when EN is high. The sink's mirror gate charges from 0 V through its filter (1.0 Mohm
+and 1.79 pF) after power-up, so the first row (the release of the sequencer's reset) must come at
+least 20 us after the last supply is up, as in the startup bench. A row started sooner is read with
+the sink's current still low, and its CDS levels are not settled to 1 mV.
+
+The `startup` bench runs both orders of VDD and VDDL, each with VLOW, VRSTH and VTXH first and
+last, with both ramps at every corner. EN first rises at least 20 us after the last supply is up,
+and the bench counts every state that is not as intended (the specification's row `startup`).
 
 ## Row sequencer
 
