@@ -34,12 +34,14 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-24 on a clean clone at commit 63b1019 (`bash
+The figures below are from the CI run of 2026-12-24 on a clean clone at commit d9dcf8a (`bash
 .ci/run` with an empty HOME), whose table is `build/signoff/altseg/spec/values.csv`. In that run
 `signoff run --release` ended SIGNOFF PASS on `signoff/altseg.toml` and on `signoff/segment.toml`,
-and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's LVS fault
-were each caught. A second CI run, at 09e14cd, whose changes are comments and documents only,
-ended SIGNOFF PASS with the same table (47 minutes, 310 CPU-minutes). The stretch row `model_inl` is printed either way and is missed at ss_cold, ss_hot and ff_hot; it and
+and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's two
+layout faults (LVS, and DRC of the three-column tile) were each caught. Every figure of the table
+equals that of the earlier CI run at 63b1019, because the segment's extracted netlist did not
+change with the tile's mend. The stretch row `model_inl` is printed and is missed at ss_cold,
+ss_hot and ff_hot; it and
 the model's missing noise part are listed in `signoff/pending`. In the column benches the segment
 is extracted (capacitance only) and the other blocks are schematics; the sink and start-up benches
 hold no drawn block. The limits are the specification's, and the rows under *project rows* are the
@@ -125,7 +127,7 @@ blocks as schematics.
 | read noise, worst corner | 500 uV | 700 uV | 424 uV (ff_hot) |
 | column offset, sigma | 1 mV | 3 mV | 0.13 mV at tt, 1.05 and 0.20 mV at ss_cold and ff_hot |
 | lag, every corner | 0.5 mV | 1 mV | 0.02, 0.51, 0.71 and 0.02 mV at tt, ss_cold, ss_hot and ff_hot |
-| CI on 8 cores | 30 min, 200 CPU-min | 120 min | 52 min and 343 CPU-min for both configurations and the tests, over the aims |
+| CI on 8 cores | 30 min, 200 CPU-min | 120 min | 121 min and 773 CPU-min for both configurations and the tests, over the aims and the limit |
 
 ## Supplies and power sequence
 
@@ -190,9 +192,8 @@ have.
 | GBUS through one segment | 32.7 fF (0.146 fF/um) |
 | LBUS | 53.9 fF |
 
-The two figures are the sums of the wiring capacitors on each net in the extracted netlist of a
-`signoff run signoff/segment.toml` of 2026-12-23 on the committed layout script, which the CI run
-did not change; the devices' junctions are not included.
+The two figures are the sums of the wiring capacitors on each net in the extracted netlist of the
+CI run named under Results; the devices' junctions are not included.
 
 The bus model takes the drawn GBUS's 0.146 fF/um for the 30 undrawn segments, and the sections
 and row wires that the drawn segments hold carry no capacitance of their own in the benches.
@@ -331,11 +332,13 @@ make logic       # builds the sequencer and decoder for the column bench's d_cos
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages with `make venv`, builds the
 tables and the layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
-`make test`. In the run named under Results it took 52 minutes on 8 cores and 343 CPU-minutes,
-above the project's aims of 30 minutes and about 200 CPU-minutes; on 2 cores it would take about
-170 minutes. Most of it goes to the column bench (six 27 us
-transients a corner, now with full row lines and column-phase lines), the 90 offset samples and
-the history bench at reltol 1e-5.
+`make test`. In the run named under Results it took 121 minutes on 8 cores and 773 CPU-minutes,
+past the 120 minutes that a CI run may take and far above the project's aims of 30 minutes and
+about 200 CPU-minutes. The CI run at 63b1019 took 52 minutes and 343 CPU-minutes for the same
+simulations (equal netlists and equal figures), so most of the difference is the machine's speed;
+on 2 cores of the slower machine it would take over 6 hours. Most of it goes to the column bench
+(six 27 us transients a corner, with full row lines and column-phase lines, 60 to 84 minutes a
+corner in that run), the 90 offset samples and the history bench at reltol 1e-5.
 
 `make convergence` runs the benches whose absolute level a row judges once more at ten times
 tighter tolerance with a 1 ns step, outside CI, and writes the difference, the numerical

@@ -269,8 +269,9 @@ wire is in their extracted netlist.
 
 ## Results
 
-The CI run of 63b1019 on a clean clone (`bash .ci/run` with an empty HOME, 52 minutes on 8 cores)
-ended SIGNOFF PASS on `signoff/altseg.toml` and `signoff/segment.toml`. The stretch row `model_inl`
+The CI run of d9dcf8a on a clean clone (`bash .ci/run` with an empty HOME, 121 minutes on 8 cores)
+ended SIGNOFF PASS on `signoff/altseg.toml` and `signoff/segment.toml`, the latter with DRC of the
+segment alone and of three segments side by side. Its figures equal those of the CI run of 63b1019. The stretch row `model_inl`
 is missed at ss_cold, ss_hot and ff_hot and stays listed in `signoff/pending`. In the column benches the segment is
 extracted and the other blocks are schematics. The table below is that run's.
 
