@@ -230,10 +230,10 @@ results, on the extracted segment unless the entry says schematic.
 Review of the built column
 --------------------------
 
-The release was then read as at a design review, and the plan was read again after its rewrite.
-The cases continue the numbering (R17 to R36). R32 and the column bottom's part of R31 belong to
-the drawn column bottom and are covered with it. Figures in the last column are from the CI run named in the README's
-results unless the entry names another run.
+The release was then read as at a design review, and the plan was read again after its rewrite. The
+cases continue the numbering (R17 to R36). R32 and the column bottom's part of R31 belong to the
+drawn column bottom and are covered with it. Figures in the last column are from the CI run named
+in the README's results unless the entry names another run.
 
 .. list-table::
    :header-rows: 1

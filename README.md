@@ -41,11 +41,10 @@ and the tests passed. The three planted faults of `signoff/altseg.toml` and the 
 layout faults (LVS, and DRC of the three-column tile) were each caught. Every figure of the table
 equals that of the earlier CI run at 63b1019, because the segment's extracted netlist did not
 change with the tile's mend. The stretch row `model_inl` is printed and is missed at ss_cold,
-ss_hot and ff_hot; it and
-the model's missing noise part are listed in `signoff/pending`. In the column benches the segment
-is extracted (capacitance only) and the other blocks are schematics; the sink and start-up benches
-hold no drawn block. The limits are the specification's, and the rows under *project rows* are the
-project's own.
+ss_hot and ff_hot; it and the model's missing noise part are listed in `signoff/pending`. In the
+column benches the segment is extracted (capacitance only) and the other blocks are schematics; the
+sink and start-up benches hold no drawn block. The limits are the specification's, and the rows
+under *project rows* are the project's own.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|
