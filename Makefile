@@ -54,7 +54,7 @@ plots:
 	$(PYTHON) tools/plot_column.py
 
 layout: venv
-	$(PYTHON) layout/segment.py --out build/gds/segment.gds --tile build/gds/segment_tile.gds
+	$(PYTHON) layout/segment.py --out build/gds/segment.gds --tile build/gds/segment_tile.gds --stack build/gds/segment_stack.gds
 
 layout-plots: layout
 	$(KLAYOUT_PYTHON) tools/plot_layout.py

@@ -62,6 +62,9 @@ PHOTODIODE = (0.0, 0.0, 4.6, 3.3)
 # the tile's three columns, left to right
 COLUMNS = ("LEFT", "MIDDLE", "RIGHT")
 
+# segments in the stack, one above the other
+STACKED = 2
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -262,12 +265,43 @@ def draw_tile(segment):
     return tile
 
 
+def draw_stack(segment):
+    """Two segments, the second one segment height above the first, as the column places them."""
+    stack = gdstk.Cell("segment_stack")
+    height = PIXELS * PITCH
+    for index in range(STACKED):
+        tile_y = index * height
+        stack.add(gdstk.Reference(segment, (0, tile_y)))
+        # rows numbered up the column, one SEG for each segment
+        for pixel in range(PIXELS):
+            row = index * PIXELS + pixel
+            for name in ("TX", "RST", "SEL"):
+                stack.add(gdstk.Label(f"{name}{row}", (0.5, tile_y + pixel * PITCH + ROW[name]), layer=LABELS["met3"][0], texttype=LABELS["met3"][1]))
+        stack.add(gdstk.Label(f"SEG{index}", (0.5, tile_y + ROW["SWG"]), layer=LABELS["met3"][0], texttype=LABELS["met3"][1]))
+
+    # GBUS, VDD and VSS run through both segments
+    for name in ("GBUS", "VDD", "VSS"):
+        stack.add(gdstk.Label(name, (COLUMN_X[name], 0.5), layer=LABELS["met2"][0], texttype=LABELS["met2"][1]))
+    return stack
+
+
+def write_top(cell, path):
+    """One top cell and all that it references, in a library of its own."""
+    library = gdstk.Library("altseg", unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return x1 - x0, y1 - y0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/segment.gds")
     parser.add_argument("--tile", default="build/gds/segment_tile.gds", help="three abutted segments, for DRC between columns")
+    parser.add_argument("--stack", default="build/gds/segment_stack.gds", help="two segments one above the other, for LVS between segments")
     args = parser.parse_args()
-    out, tile_out = Path(args.out), Path(args.tile)
+    out, tile_out, stack_out = Path(args.out), Path(args.tile), Path(args.stack)
 
     library = gdstk.Library("altseg", unit=1e-6, precision=1e-9)
     pixel, columns, pd_port = draw_pixel()
@@ -303,13 +337,10 @@ def main():
     (x0, y0), (x1, y1) = segment.bounding_box()
     print(f"wrote {out}: segment {x1 - x0:g} x {y1 - y0:g} um from ({x0:g}, {y0:g})")
 
-    tile = draw_tile(segment)
-    tile_library = gdstk.Library("altseg", unit=1e-6, precision=1e-9)
-    tile_library.add(tile, *tile.dependencies(True))
-    tile_out.parent.mkdir(parents=True, exist_ok=True)
-    tile_library.write_gds(tile_out)
-    (x0, y0), (x1, y1) = tile.bounding_box()
-    print(f"wrote {tile_out}: {len(COLUMNS)} columns, {x1 - x0:g} x {y1 - y0:g} um from ({x0:g}, {y0:g})")
+    width, height = write_top(draw_tile(segment), tile_out)
+    print(f"wrote {tile_out}: {len(COLUMNS)} columns, {width:g} x {height:g} um")
+    width, height = write_top(draw_stack(segment), stack_out)
+    print(f"wrote {stack_out}: {STACKED} segments, {width:g} x {height:g} um")
 
 
 if __name__ == "__main__":
