@@ -232,8 +232,9 @@ Review of the built column
 
 The release was then read as at a design review, and the plan was read again after its rewrite. The
 cases continue the numbering (R17 to R36). R32 and the column bottom's part of R31 belong to the
-drawn column bottom and are covered with it. Figures in the last column are from the CI run named
-in the README's results unless the entry names another run.
+drawn column bottom and are covered with it. S1 was found later, on a stack of two drawn segments.
+Figures in the last column are from the CI run named in the README's results unless the entry names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +352,8 @@ in the README's results unless the entry names another run.
      - The plan is read-only to the project, so the README carries the budget table, each figure
        with its run and machine.
      - the README's budget table
+   * - S1
+     - Stacked segments joined their local buses, because LBUS ran to both segment edges.
+     - serious
+     - LBUS stops 0.14 um above each pixel's foot, and only pixels 1 to 31 bridge the gap.
+     - LVS of ``segment_stack`` in ``signoff/segment.toml``; fault ``lbus_through_segment``

@@ -56,6 +56,10 @@ TRACK_WIDTH = 0.32
 COLUMN_X = {"LBUS": 4.925, "VSS": 5.455, "VDD": 6.005, "GBUS": 6.73}
 COLUMN_WIDTH = {"LBUS": 0.26, "VSS": 0.28, "VDD": 0.26, "GBUS": 0.3}
 
+# LBUS ends this far above each pixel's foot, met2's spacing; every pixel's option but pixel 0's
+# bridges the gap to the pixel below, so a segment's local bus ends at its own boundary
+LBUS_GAP = 0.14
+
 # photodiode area, free of devices and wires
 PHOTODIODE = (0.0, 0.0, 4.6, 3.3)
 
@@ -177,11 +181,11 @@ def draw_pixel():
     square(pixel, "mcon", x_pd, y_mid, 0.085)
     box(pixel, "met1", x_pd - 0.115, y_mid - 0.2, x_pd + 0.115, y_mid + 0.2)
 
-    # column lines on met2
-    edges = sorted((x - COLUMN_WIDTH[name] / 2, x + COLUMN_WIDTH[name] / 2) for name, x in COLUMN_X.items())
-    assert all(right + 0.14 <= left for (_, right), (left, _) in zip(edges, edges[1:])), "met2 columns overlap"
-    for left, right in edges:
-        box(pixel, "met2", left, 0, right, PITCH)
+    # column lines on met2; GBUS, VDD and VSS run through, LBUS stops LBUS_GAP above the pixel's foot
+    edges = sorted((x - COLUMN_WIDTH[name] / 2, x + COLUMN_WIDTH[name] / 2, name) for name, x in COLUMN_X.items())
+    assert all(right + 0.14 <= left for (_, right, _), (left, _, _) in zip(edges, edges[1:])), "met2 columns overlap"
+    for left, right, name in edges:
+        box(pixel, "met2", left, LBUS_GAP if name == "LBUS" else 0, right, PITCH)
 
     # row lines on met3 and the gate stacks under them
     for y in ROW.values():
@@ -225,11 +229,15 @@ def draw_pixel():
     return pixel, columns, (x_pd, y_mid)
 
 
-def option(name, via1, via2=(), met1=()):
-    """The per-pixel metal option: the met1 and vias that tie the second switch's terminals."""
+def option(name, via1, via2=(), met1=(), lbus_bridge=False):
+    """The per-pixel metal option: the met1 and vias that tie the second switch's terminals, and in
+    every pixel but the segment's first the met2 that joins LBUS to the pixel below."""
     cell = gdstk.Cell(name)
     for x0, x1, y in met1:
         box(cell, "met1", x0 - 0.16, y - TRACK_WIDTH / 2, x1 + 0.16, y + TRACK_WIDTH / 2)
+    if lbus_bridge:
+        half = COLUMN_WIDTH["LBUS"] / 2
+        box(cell, "met2", COLUMN_X["LBUS"] - half, -LBUS_GAP, COLUMN_X["LBUS"] + half, 2 * LBUS_GAP)
     for x, y in via1:
         square(cell, "via1", x, y, 0.075)
     for x, y in via2:
@@ -308,7 +316,7 @@ def main():
     segment_switch = option("pixel_option_segment", [(COLUMN_X["LBUS"], TRACK["SWA"]), (COLUMN_X["GBUS"], TRACK["SWB"])],
                             met1=[(COLUMN_X["LBUS"], columns["SWA"], TRACK["SWA"]), (columns["SWB"], COLUMN_X["GBUS"], TRACK["SWB"])])
     dummy_switch = option("pixel_option_dummy", [(COLUMN_X["VSS"], TRACK["SWA"]), (COLUMN_X["VSS"], TRACK["SWB"])],
-                          [(COLUMN_X["VSS"], ROW["SWG"])])
+                          [(COLUMN_X["VSS"], ROW["SWG"])], lbus_bridge=True)
     segment = gdstk.Cell("segment")
     library.add(segment, pixel, segment_switch, dummy_switch)
 

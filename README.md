@@ -163,11 +163,14 @@ with both ramps, and counts every state that is not as intended (the specificati
 
 ## Drawn segment
 
-`make layout` runs `layout/segment.py` (gdstk), which draws the pixel once and places it 32 times
-at 7 um pitch by translation alone, and writes `build/gds/segment.gds`. The second switch is drawn
+`make layout` runs `layout/segment.py` (gdstk), which draws the pixel once and places it 32 times at
+7 um pitch by translation alone, and writes `build/gds/segment.gds`. The second switch is drawn
 alike in every pixel. Pixel 0 wires it from LBUS to GBUS under SEG, and pixels 1 to 31 tie its
 terminals to VSS in metal. GBUS and VPIX run up the column on met2, the row lines cross each pixel
-on met3, and every pixel has its substrate tap. The photodiode's area (4.6 by 3.3 um) is kept free
+on met3, and every pixel has its substrate tap. The local bus (LBUS, also met2) starts 0.14 um above
+each pixel's foot, and the metal option of pixels 1 to 31 bridges that gap to the pixel below. Pixel
+0's option leaves it open, so each segment's local bus ends at the segment's own boundary while
+GBUS, VPIX and VSS run on into the next segment. The photodiode's area (4.6 by 3.3 um) is kept free
 of devices and wires and marked, which gives a fill factor of 31% (printed by `make layout`).
 
 A sensor places these columns side by side, so each implant and marker of the pixel either reaches
@@ -178,13 +181,17 @@ left edge. The native implant (lvtn) and the tap's p+ implant lie more than 1 um
 layout` therefore also writes `build/gds/segment_tile.gds`, three copies of the segment placed
 side by side at the pitch by translation alone. The tile's row lines, SEG and VSS run through all
 three columns, and each column's GBUS and VDD are labelled apart (`cells/segment_tile.spice`).
+The column places its segments one above the other, so `make layout` also writes
+`build/gds/segment_stack.gds`, two segments with the second placed 224 um above the first by
+translation. Its rows (0 to 63) and its two SEG lines are labelled apart, and GBUS, VDD and VSS
+are shared. Its schematic (`cells/segment_stack.spice`) gives each segment its own local bus, so
+LVS of the stack refuses a local bus that runs on into the next segment.
 
-`signoff/segment.toml` runs DRC in KLayout and Magic on the segment and on the tile, LVS of both
-against their schematics, and extraction of capacitance, and judges the drop across SEL and SEG at
-12 uA on the extracted segment at tt and two extremes. The
-photodiode itself is not drawn: the transfer gate's source is a contacted diffusion that carries
-the PD label, so the extracted PD node has a 0.29 um2 junction that a pinned photodiode would not
-have.
+`signoff/segment.toml` runs DRC in KLayout and Magic on the segment, the tile and the stack, LVS of
+all three against their schematics, and extraction of capacitance, and judges the drop across SEL
+and SEG at 12 uA on the extracted segment at tt and two extremes. The photodiode itself is not
+drawn: the transfer gate's source is a contacted diffusion that carries the PD label, so the
+extracted PD node has a 0.29 um2 junction that a pinned photodiode would not have.
 
 | extracted net | wiring capacitance |
 |---|---|
@@ -370,16 +377,17 @@ lock's corners, outside CI; its figures are in `doc/crossings.md`.
 | sequencer | `benches/sequencer.py` | Verilator lint of both modules, the Icarus bench against a model of the row timeline over 3.2 frames at 1,024 rows, and the reset test; `failures`, `reset_unknowns` |
 | flow | `benches/flow.py` | the stock OpenROAD flow on the sequencer by `flow/run.sh`, slow and fast corners with a 5% derate; `route_violations`, `worst_slack_ns`, `area_um2`, `cell_count` |
 
-The measurements the project writes itself are `benches/settle_time.py`, `benches/noise_post.py`
-and the search in `benches/swing.py`, each with tests in `tests/`. Five planted faults are run by
-`signoff run`: `tests/faults/wake_cancel_on_en.patch` (the sink's wake-charge cancel device with
-its terminals on EN instead of ENB, caught by `sink_wakeup`),
-`tests/faults/sink_mirror_long.patch` (the sink's output mirror lengthened to L 4u without its
-diode, so the sink gives about a quarter of its current, caught by the model's
-`model_reset_settle`), `tests/faults/shs_falls_with_en.patch` (SHS held one clock longer, so it
-falls with EN, caught by `sequencer_bench`), `tests/faults/dummy_switch_to_gbus.patch` (one
-dummy switch tied to GBUS in the layout, refused by LVS) and `tests/faults/hvntm_inside_edge.patch`
-(the pixel's tip implant drawn 0.185 um around the device chain instead of across the pitch, clean
-in the segment alone and refused by DRC of the tile as hvntm.2). The design review of the plan and the cases
-found since are in `doc/design_review.rst`, and the design failures met on the way are in
-`doc/failures.md`.
+The measurements the project writes itself are `benches/settle_time.py`, `benches/noise_post.py` and
+the search in `benches/swing.py`, each with tests in `tests/`. Six planted faults are run by
+`signoff run`: `tests/faults/wake_cancel_on_en.patch` (the sink's wake-charge cancel device with its
+terminals on EN instead of ENB, caught by `sink_wakeup`), `tests/faults/sink_mirror_long.patch` (the
+sink's output mirror lengthened to L 4u without its diode, so the sink gives about a quarter of its
+current, caught by the model's `model_reset_settle`), `tests/faults/shs_falls_with_en.patch` (SHS
+held one clock longer, so it falls with EN, caught by `sequencer_bench`),
+`tests/faults/dummy_switch_to_gbus.patch` (one dummy switch tied to GBUS in the layout, refused by
+LVS), `tests/faults/hvntm_inside_edge.patch` (the pixel's tip implant drawn 0.185 um around the
+device chain instead of across the pitch, clean in the segment alone and refused by DRC of the tile
+as hvntm.2) and `tests/faults/lbus_through_segment.patch` (LBUS drawn from every pixel's foot, so
+the local buses of stacked segments join, refused by LVS of the stack). The design review of the
+plan and the cases found since are in `doc/design_review.rst`, and the design failures met on the
+way are in `doc/failures.md`.

@@ -367,7 +367,9 @@ the worse of this single wake and of 36 rows back to back, and the plot shows th
 The segment holds 32 pixels placed at 7 um pitch by translation alone. Pixel 0 wires its second
 switch from the local bus to the global bus under SEG, and pixels 1 to 31 tie that switch's
 terminals to VSS. The pixel's n+ and tip implants run across the whole pitch and merge with the
-neighbouring columns', so columns abut at 7 um without a gap. The picture is made by
+neighbouring columns', so columns abut at 7 um without a gap. GBUS, VPIX and VSS run through from
+segment to segment, and each segment's local bus ends 0.14 um above its pixel 0's foot, so
+segments stack at 224 um with their local buses apart. The picture is made by
 `tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ![the drawn segment](segment_layout.png)
