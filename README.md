@@ -34,17 +34,16 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-24 on a clean clone at commit d9dcf8a (`bash
+The figures below are from the CI run of 2026-12-25 on a clean clone at commit 899ae12 (`bash
 .ci/run` with an empty HOME), whose table is `build/signoff/altseg/spec/values.csv`. In that run
 `signoff run --release` ended SIGNOFF PASS on `signoff/altseg.toml` and on `signoff/segment.toml`,
-and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's two
-layout faults (LVS, and DRC of the three-column tile) were each caught. Every figure of the table
-equals that of the earlier CI run at 63b1019, because the segment's extracted netlist did not
-change with the tile's mend. The stretch row `model_inl` is printed and is missed at ss_cold,
-ss_hot and ff_hot; it and the model's missing noise part are listed in `signoff/pending`. In the
-column benches the segment is extracted (capacitance only) and the other blocks are schematics; the
-sink and start-up benches hold no drawn block. The limits are the specification's, and the rows
-under *project rows* are the project's own.
+and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's three
+layout faults (LVS of the segment, DRC of the three-column tile and LVS of two stacked segments)
+were each caught. The stretch row `model_inl` is printed and is missed at ss_cold, ss_hot and
+ff_hot; it and the model's missing noise part are listed in `signoff/pending`. In the column benches
+the segment is extracted (capacitance only) and the other blocks are schematics; the sink and
+start-up benches hold no drawn block. The limits are the specification's, and the rows under
+*project rows* are the project's own.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|
@@ -52,22 +51,22 @@ under *project rows* are the project's own.
 | reset level error at its sample (mV) | at most 1 | 0.07 | 0.08 | 0.22 | 0.08 | segment extracted |
 | signal level error at its sample (mV) | at most 1 | 0.07 | 0.13 | 0.03 | 0.08 | segment extracted |
 | sink current error 100 ns after EN, worse of single and periodic wake (%) | at most 2 | 0.0401 | 0.2425 | 0.4171 | 0.1598 | schematic |
-| linear CDS swing in charge from the dark read, worse of dark and saturated row before (mV) | at least 600 |  | 717.8 |  |  | segment extracted |
+| linear CDS swing in charge from the dark read, worse of dark and saturated row before (mV) | at least 600 |  | 717.6 |  |  | segment extracted |
 | read noise, estimate from .noise plus kT/C (uV rms) | at most 700 | 381.4 | 346 | 376.3 | 424.4 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.1313 |  |  |  | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 | 0.126 |  |  |  | segment extracted |
 | power per column, gross draw of every supply, array lines' share included (uW) | at most 70 | 64.78 |  |  |  | segment extracted |
 | disabled sink current (nA) | at most 10 |  |  |  | 0.4359 | schematic |
 | wrong states at start-up, every supply order (count) | 0 | 0 | 0 | 0 | 0 | schematic |
-| model settling time against the transistors (%) | at most 15 | 8.87 | 9.49 | 10.17 | 9.87 | model |
+| model settling time against the transistors (%) | at most 15 | 8.91 | 9.5 | 10.16 | 10.31 | model |
 | sequencer bench failures | 0 | 0 |  |  |  | RTL |
 | unknown outputs after reset | 0 | 0 |  |  |  | RTL |
 | routing violations after the flow | 0 | 0 |  |  |  | routed sequencer |
 | worst slack, slow and fast with 5% derate (ns) | at least 0 | 0.1304 |  |  |  | routed sequencer |
-| input-referred noise (e- rms, stretch) | at most 20 | 9.048 | 8.407 | 9.535 | 9.901 | segment extracted |
-| model INL over a 64-step ramp, 0 to the 17,600 e- full well (%, stretch) | at most 0.5 | 0.3236 | 0.5025 | 1.228 | 0.8509 | model |
+| input-referred noise (e- rms, stretch) | at most 20 | 9.048 | 8.405 | 9.537 | 9.901 | segment extracted |
+| model INL over a 64-step ramp, 0 to the 17,600 e- full well (%, stretch) | at most 0.5 | 0.323 | 0.5099 | 1.227 | 0.8509 | model |
 | *project rows* | | | | | | |
-| electrons left in the photodiode after TX, of the charge (%) | at most 1 | 3.237e-05 | 3.768e-05 | 3.162e-05 | 1.621e-05 | segment extracted |
-| lag: same charge after other histories (mV) | at most 1 | 0.02 | 0.5145 | 0.7092 | 0.02 | segment extracted |
+| electrons left in the photodiode after TX, of the charge (%) | at most 1 | 3.242e-05 | 3.763e-05 | 2.935e-05 | 1.621e-05 | segment extracted |
+| lag: same charge after other histories (mV) | at most 1 | 0.01647 | 0.5135 | 0.7037 | 0.02706 | segment extracted |
 | CDS step on which signal settling is judged (mV) | at least 600 | 736.5 | 734.1 | 698.9 | 738.6 | segment extracted |
 | TX starts after SHR opens, worse of near and far column (ns) | at least 0 | 18.15 | 17.15 | 12.15 | 19.15 | segment extracted |
 | EN starts to fall after SHS opens, worse of near and far column (ns) | at least 0 | 9.83 | 9 | 4.84 | 10.62 | segment extracted |
@@ -75,12 +74,12 @@ under *project rows* are the project's own.
 | sequencer edges checked, six transients (count) | at least 194 | 200 | 200 | 200 | 200 | segment extracted |
 | noise operating point against the transient (mV) | at most 10 | 5.585 | 5.101 | 5.553 | 6.626 | segment extracted |
 | TX after SHR, least of 30 mismatch samples (ns) | at least 0 | 32.1 | 32.31 |  | 31.9 | segment extracted |
-| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 1.046 |  | 0.2048 | segment extracted |
+| column offset, sigma of 30 mismatch samples (mV) | at most 3 |  | 1.044 |  | 0.2033 | segment extracted |
 | CDS switches' threshold difference, sigma of 30 samples (mV) | at least 4 | 10.44 |  |  |  | segment extracted |
-| conventional over segmented settling time (stretch) | at least 1.5 | 2.293 | 1.592 | 1.777 | 2.418 | segment extracted |
+| conventional over segmented settling time (stretch) | at least 1.5 | 2.293 | 1.592 | 1.779 | 2.418 | segment extracted |
 | dark read after a bright row's conversion through a reset sampler (mV) | at most 1 | 3.3e-06 | 9.8e-07 | 1.008e-05 | 0.002994 | schematic |
-| model's reset level error at its sample, tail alone (mV) | at most 1 | 0.005356 | 0.01443 | 0.2112 | 0.00016 | model |
-| model's signal level error at its sample, tail alone (mV) | at most 1 | 2.2e-05 | 4.8e-05 | 0.002575 | 2e-05 | model |
+| model's reset level error at its sample, tail alone (mV) | at most 1 | 0.005355 | 0.01443 | 0.2112 | 0.00016 | model |
+| model's signal level error at its sample, tail alone (mV) | at most 1 | 2.2e-05 | 4.8e-05 | 0.002574 | 2e-05 | model |
 | model's sink current error 100 ns after EN (%) | at most 2 | 0.0527 | 0.265 | 0.439 | 0.1572 | model |
 | model's wake against the transistors' (percentage points) | at most 0.1 | 0.0121 | 0.0018 | 0.0029 | 0.0187 | model |
 | drop across SEL and SEG at 12 uA, segment alone (mV) | at most 50 | 39.46 | 35.47 |  | 44.68 | segment extracted |
@@ -124,9 +123,9 @@ blocks as schematics.
 | signal settling to 1 mV at ss_hot | 250 ns | 400 ns | 188 ns (compare bench, segmented column) |
 | swing in charge at ss_cold | 700 mV | 600 mV | 718 mV |
 | read noise, worst corner | 500 uV | 700 uV | 424 uV (ff_hot) |
-| column offset, sigma | 1 mV | 3 mV | 0.13 mV at tt, 1.05 and 0.20 mV at ss_cold and ff_hot |
-| lag, every corner | 0.5 mV | 1 mV | 0.02, 0.51, 0.71 and 0.02 mV at tt, ss_cold, ss_hot and ff_hot |
-| CI on 8 cores | 30 min, 200 CPU-min | 120 min | 121 min and 773 CPU-min for both configurations and the tests, over the aims and the limit |
+| column offset, sigma | 1 mV | 3 mV | 0.13 mV at tt, 1.04 and 0.20 mV at ss_cold and ff_hot |
+| lag, every corner | 0.5 mV | 1 mV | 0.02, 0.51, 0.70 and 0.03 mV at tt, ss_cold, ss_hot and ff_hot |
+| CI on 8 cores | 30 min, 200 CPU-min | 120 min | 39 min and 250 CPU-min for both configurations and the tests, over the aims |
 
 ## Supplies and power sequence
 
@@ -338,13 +337,12 @@ make logic       # builds the sequencer and decoder for the column bench's d_cos
 
 `bash .ci/run` is what CI runs: it installs the pinned Python packages with `make venv`, builds the
 tables and the layout, prints the pending list, runs `signoff run --release` on every configuration in `signoff/`, and runs
-`make test`. In the run named under Results it took 121 minutes on 8 cores and 773 CPU-minutes,
-past the 120 minutes that a CI run may take and far above the project's aims of 30 minutes and
-about 200 CPU-minutes. The CI run at 63b1019 took 52 minutes and 343 CPU-minutes for the same
-simulations (equal netlists and equal figures), so most of the difference is the machine's speed;
-on 2 cores of the slower machine it would take over 6 hours. Most of it goes to the column bench
-(six 27 us transients a corner, with full row lines and column-phase lines, 60 to 84 minutes a
-corner in that run), the 90 offset samples and the history bench at reltol 1e-5.
+`make test`. In the run named under Results it took 39 minutes on 8 cores and 250 CPU-minutes,
+above the project's aims of 30 minutes and about 200 CPU-minutes. The same simulations have taken
+up to 121 minutes and 773 CPU-minutes on a slower day of this machine (the CI run at d9dcf8a), and
+on 2 cores they would take over 2 hours even at this run's speed. Most of it goes to the column
+bench (six 27 us transients a corner, with full row lines and column-phase lines, 27 to 28 minutes
+a corner in that run), the 90 offset samples and the history bench at reltol 1e-5.
 
 `make convergence` runs the benches whose absolute level a row judges once more at ten times
 tighter tolerance with a 1 ns step, outside CI, and writes the difference, the numerical
