@@ -331,7 +331,7 @@ pinned Python packages of `requirements.txt` in `build/venv` (`make venv`):
 make column      # builds the tables, the layout and the logic, reads the column at typical (about
                  # 35 minutes) and prints the read, the settle errors and the power as a table
 make test        # the project's own tests (pytest)
-make layout      # draws the segment into build/gds/segment.gds
+make layout      # draws the segment, the three-column tile and the two-segment stack into build/gds/
 make logic       # builds the sequencer and decoder for the column bench's d_cosim (Verilator)
 ```
 
