@@ -39,11 +39,12 @@ The figures below are from the CI run of 2026-12-25 on a clean clone at commit 8
 `signoff run --release` ended SIGNOFF PASS on `signoff/altseg.toml` and on `signoff/segment.toml`,
 and the tests passed. The three planted faults of `signoff/altseg.toml` and the segment's three
 layout faults (LVS of the segment, DRC of the three-column tile and LVS of two stacked segments)
-were each caught. The stretch row `model_inl` is printed and is missed at ss_cold, ss_hot and
-ff_hot; it and the model's missing noise part are listed in `signoff/pending`. In the column benches
-the segment is extracted (capacitance only) and the other blocks are schematics; the sink and
-start-up benches hold no drawn block. The limits are the specification's, and the rows under
-*project rows* are the project's own.
+were each caught. A second CI run, at e2387ee, whose changes are documents only, ended SIGNOFF PASS
+on both configurations with the same table, byte for byte. The stretch row `model_inl` is printed
+and is missed at ss_cold, ss_hot and ff_hot; it and the model's missing noise part are listed in
+`signoff/pending`. In the column benches the segment is extracted (capacitance only) and the other
+blocks are schematics; the sink and start-up benches hold no drawn block. The limits are the
+specification's, and the rows under *project rows* are the project's own.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|

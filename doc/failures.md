@@ -547,13 +547,15 @@ tile were the same before and after, comment lines aside, so the benches simulat
 
 Every pixel drew its met2 column lines, LBUS included, from its foot to its top, so the segment's
 local bus reached both of its edges and touched the next segment's. In a column of 32 segments
-stacked at 224 um the 32 local buses join into one line of 1,024 select junctions, and every
-segment switch ties it to GBUS, which undoes the segmentation. No sign-off saw it: the segment's
-LBUS is internal, the tile has neighbours only at the side, and the column benches instantiate the
-extracted segment as separate subcircuits. A stack of two segments with its own schematic is now a
-cell of `signoff/segment.toml`, and its LVS failed on the old layout (390 nets against 391, one
-local-bus net with 66 select junctions; `signoff run signoff/segment.toml --only drawn` at
-2772221). LBUS now starts 0.14 um (met2's spacing) above each pixel's foot, and the metal option
-of pixels 1 to 31 bridges the gap, so the local bus ends at pixel 0's foot. The stack matches and
-the segment and tile stay clean. In the segment's extracted netlist only three capacitors changed,
-by 0.02 fF at most, and LBUS carries 53.9 fF of wiring as before.
+stacked at 224 um the 32 local buses join into one line of 1,024 select junctions, and every segment
+switch ties it to GBUS, which undoes the segmentation. No sign-off saw it: the segment's LBUS is
+internal, the tile has neighbours only at the side, and the column benches instantiate the extracted
+segment as separate subcircuits. A stack of two segments with its own schematic is now a cell of
+`signoff/segment.toml`, and its LVS failed on the old layout (390 nets against 391, one local-bus
+net with 66 select junctions; `signoff run signoff/segment.toml --only drawn` at 2772221). LBUS now
+starts 0.14 um (met2's spacing) above each pixel's foot, and the metal option of pixels 1 to 31
+bridges the gap, so the local bus ends at pixel 0's foot. The stack matches and the segment and tile
+stay clean. Between the segment's extracted netlists of 2772221 and 899ae12 (`signoff extract
+signoff/segment.toml segment` on each) only three capacitors changed, by 0.02 fF at most, and LBUS
+carries 53.9 fF of wiring as before (sum of its capacitors in the extracted netlist of the CI run of
+899ae12).
